@@ -11,7 +11,8 @@ CORNER  ?= tt
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup etf sizing loop known-answer leak test pytest signoff clean
+.PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
+        crossed test pytest signoff clean
 
 all: setup etf loop
 
@@ -41,6 +42,23 @@ sizing: setup
 	done; exit $$status
 
 # ---------------------------------------------------------------------------
+# Drawn core
+# ---------------------------------------------------------------------------
+CORE := menta_gm menta_chopper menta_cint
+
+gds: $(patsubst %,build/gds/%.gds,$(CORE))
+
+build/gds/%.gds: layout/%.py layout/sky130.py ip/%.spice | setup
+	@mkdir -p build/gds
+	$(PY) layout/$*.py $@
+
+core-gds: gds
+	$(SIGNOFF) run signoff/menta_core.toml --only drc,lvs,pex
+
+views: gds
+	$(PY) layout/views.py $(CORE)
+
+# ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
 loop: etf
@@ -52,6 +70,18 @@ known-answer: etf
 leak: setup
 	$(SIGNOFF) sim signoff/menta.toml leak --corner $(CORNER) --samples 0
 
+offset: setup
+	$(SIGNOFF) sim signoff/menta.toml comparator_offset --corner tt --samples 30
+
+# ---------------------------------------------------------------------------
+# Crossed corners, outside CI
+# ---------------------------------------------------------------------------
+CROSSED := ff_cold_hv,ff_hot_lv,ss_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
+
+crossed: etf gds
+	$(SIGNOFF) sim benches/crossed.toml startup gm_op boost cmfb kickback refsel \
+	  chopper_charge --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
+
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
@@ -60,11 +90,13 @@ test: pytest signoff
 pytest: setup etf
 	$(PY) -m pytest -q tests
 
-signoff: setup etf
+signoff: setup etf gds
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
+	  start=$$(date +%s); \
 	  $(SIGNOFF) run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
 	done; exit $$status
 
 clean:
-	rm -rf build/signoff build/etf build/sizing
+	rm -rf build/signoff build/etf build/sizing build/gds build/crossed

@@ -61,38 +61,11 @@ echo "tail_v = $&v(xgm.tail)"
 let ihold = (i(vholdp) + i(vholdn))*1e6
 echo "hold_current_ua = $&ihold"
 
-* headroom of every transconductor device, by model
-let margin_min = 1e3
-foreach device tail boost_load_n_p boost_load_n_n load_p load_n
-  let margin = (abs(@m.xgm.x{$device}.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xgm.x{$device}.msky130_fd_pr__pfet_01v8[vdsat]))*1e3
-  echo "vds_margin_{$device}_mv = $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
-foreach device tail_cascode pair_p pair_n cascode_p_p cascode_p_n
-  let margin = (abs(@m.xgm.x{$device}.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xgm.x{$device}.msky130_fd_pr__pfet_01v8_lvt[vdsat]))*1e3
-  echo "vds_margin_{$device}_mv = $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
-foreach device sink_p sink_n sink_cmfb_p sink_cmfb_n cascode_n_p cascode_n_n
-  let margin = (abs(@m.xgm.x{$device}.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xgm.x{$device}.msky130_fd_pr__nfet_01v8[vdsat]))*1e3
-  echo "vds_margin_{$device}_mv = $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
-foreach device boost_n_p boost_n_n boost_cascode_n_p boost_cascode_n_n
-  let margin = (abs(@m.xgm.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xgm.x{$device}.msky130_fd_pr__nfet_01v8_lvt[vdsat]))*1e3
-  echo "vds_margin_{$device}_mv = $&margin"
-  if margin < margin_min
-    let margin_min = margin
-  end
-end
-echo "vds_margin_min_mv = $&margin_min"
-let gds_load = @m.xgm.xload_p.msky130_fd_pr__pfet_01v8[gds]
+* Headroom of every transconductor device. The devices are read by kind,
+* because those of an extracted layout are numbered; the post step takes
+* the smallest margin and leaves out devices with drain and source on one
+* net (dummies and MOS capacitors).
+show m : vds vdsat
 
 * output resistance, differential current at 0.1 Hz
 alter @vinp[acmag] = 0
@@ -104,16 +77,6 @@ let tau = rout*20e-12*1e3
 let rout_mohm = rout*1e-6
 echo "rout_mohm = $&rout_mohm"
 echo "tau_ms = $&tau"
-
-* The probe current through the PMOS side of outp is gds of the load times
-* the load drain voltage, and the rest flows in the NMOS side. Both figures
-* are per output, where rout_mohm is differential.
-let side = abs(real(v(outp)))
-let pmos_current = abs(op1.gds_load*real(v(xgm.load_p)))
-let rout_pmos_mohm = side/pmos_current*1e-6
-let rout_nmos_mohm = side/(1 - pmos_current)*1e-6
-echo "rout_pmos_mohm = $&rout_pmos_mohm"
-echo "rout_nmos_mohm = $&rout_nmos_mohm"
 
 * capacitance of outp to AC ground, 1 MHz
 alter @iprobe[acmag] = 0

@@ -13,8 +13,9 @@ The plan was reviewed before design work by reviewers who had no part in it.
 Each finding below came with a failing case worked through the plan, and the
 plan carries its fix. The last column names the bench or test that covers the
 finding, and says where that bench is not built yet. Measured figures in
-both tables come from `signoff run signoff/menta.toml` on the schematic
-netlists; no block is drawn or extracted yet.
+the first two tables come from `signoff run signoff/menta.toml` on the
+schematic netlists of the first transistor design, before any block was
+drawn. Those of section 3 name their run and netlist.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +150,69 @@ shortest bench that shows it.
      - The operating-point current is accepted only within a band around
        the designed core current; otherwise the bench prints no value.
      - Row bias_startup and the planted fault.
+
+3 Review of the First Transistor Design
+=======================================
+
+The first whole-circuit design was read as netlists, benches and waveforms,
+and the loop was run at ss_hot with a comparator offset inserted. Each
+finding below is closed by the row or run named in its last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop holds the integrator at the comparator threshold, and the
+       swapped output capacitance leaks it with tau near 1 ms, so the offset
+       costs about 0.13 degree per mV at ss_hot. The landed StrongARM had a
+       3-sigma offset of 16.5 mV, which moved the error by +1.92 and -2.40
+       degrees.
+     - serious
+     - A static preamplifier (nfet_01v8 pair of 50/4, gain 12 to 15) ahead
+       of a StrongARM with larger latch devices. The offset sigma fell from
+       5.5 to 0.45 mV, and the 3-sigma offset now moves the error by +0.21
+       and -0.15 degree at ss_hot (doc/notes/35). The swapped capacitance is
+       unchanged and stays open (gm_output_capacitance, leak_tau).
+     - Rows comparator_offset_3sigma (bench comparator_offset, 30 samples,
+       within 2 mV) and loop_error_mismatch_hot (loop at ss_hot, 3 samples,
+       at most 1.0 degree). The inserted-offset runs are recorded in
+       doc/notes/35.
+   * - L2
+     - The gain-boost loops had 33.9 to 39.4 degrees of equivalent phase
+       margin, and the drawn folding node adds capacitance.
+     - moderate
+     - A res_high_po of about 21 kohm in series with each compensation
+       capacitor adds a zero near the boost crossover. The lag at 85 kHz is
+       unchanged (doc/notes/28).
+     - Row boost_stability, judged on the extracted transconductor: 55.6 to
+       61.6 degrees.
+   * - L3
+     - The crossings that the ranges allow were never run.
+     - moderate
+     - Each block's shortest bench was run at eleven crossings
+       (doc/crossed_corners.md). The transconductor's output resistance and
+       headroom fail at hot crossings of low supply, fast or slow PMOS and
+       low resistors; what is mended and what stays open is listed there.
+     - make crossed; the open cases stand in signoff/pending.
+   * - L4
+     - The input pair was one 952 um finger in the schematic, so schematic
+       and drawing described different devices.
+     - moderate
+     - The schematics give the drawn finger counts, and each layout script
+       reads its sizes from its netlist.
+     - LVS of menta_gm, menta_chopper and menta_cint in
+       signoff/menta_core.toml, and every transconductor and loop row of
+       signoff/menta.toml on the extracted netlists. The planted fault
+       tests/faults/missing_contact.patch fails the LVS of menta_gm.
+   * - L5
+     - ``make``, the first command of a new user, ends with an error while
+       model_agreement is open.
+     - minor
+     - Closed by the real-number model, which prints model_gap_deg.
+     - Open until the model exists (signoff/pending).

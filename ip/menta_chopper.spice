@@ -29,17 +29,7 @@ xreset_np     outp  rst   vcmo  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15 
 xreset_pp     outp  rstb  vcmo  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ chopper size
 xreset_nn     outn  rst   vcmo  vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ chopper size
 xreset_pn     outn  rstb  vcmo  vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ chopper size
-xreset_inv    rst   vss   vss   vdd  vdd  rstb  sky130_fd_sc_hd__inv_1  $ smallest kit inverter, drives two reset gates
-
-* ---------------------------------------------------------------------------
-* Estimated wire loads
-* ---------------------------------------------------------------------------
-cwire_inp   inp   vss  2f
-cwire_inn   inn   vss  2f
-cwire_outp  outp  vss  3f
-cwire_outn  outn  vss  3f
-cwire_ck    ck    vss  10f
-cwire_ckb   ckb   vss  10f
-cwire_rstb  rstb  vss  2f
+xreset_inv_n  rstb  rst   vss   vss  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15  ad=0.1885 as=0.1885 pd=1.88  ps=1.88  $ kit inv_1 size, drives two reset gates
+xreset_inv_p  rstb  rst   vdd   vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ kit inv_1 width, balances the 0.65 um nfet
 
 .ends menta_chopper

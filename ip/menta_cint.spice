@@ -9,7 +9,10 @@
 * ---------------------------------------------------------------------------
 * Sixteen separate unit instances, so that each unit takes its own mismatch
 * draw as in the drawn array. A unit of 24.85 um square is 1.250 pF at tt,
-* because the kit adds 0.15 um to each side.
+* because the kit adds 0.15 um to each side. layout/menta_cint.py reads the
+* size and the two halves from this file, and places them in a common
+* centroid inside a ring of shorted dummies. Plate and wire loads come from
+* the extracted layout.
 xunit_p1  p  n  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ 1.25 pF unit, 16 make 20 pF
 xunit_p2  p  n  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
 xunit_p3  p  n  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
@@ -30,14 +33,5 @@ xunit_n5  n  p  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
 xunit_n6  n  p  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
 xunit_n7  n  p  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
 xunit_n8  n  p  sky130_fd_pr__cap_mim_m3_1  w=24.85  l=24.85  $ unit cell
-
-* ---------------------------------------------------------------------------
-* Estimated bottom-plate and wire loads
-* ---------------------------------------------------------------------------
-* The kit model carries no bottom-plate parasitic, so 5000 um2 of met3 per
-* node at 12.4 aF/um2 and 800 um of edge at 41 aF/um are added here. They go
-* to node 0, the substrate, because the cell has no ground pin.
-cplate_p  p  0  95f
-cplate_n  n  0  95f
 
 .ends menta_cint

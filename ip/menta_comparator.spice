@@ -5,16 +5,31 @@
 .subckt menta_comparator vdd vss inp inn clk q qb
 
 * ---------------------------------------------------------------------------
+* Preamplifier
+* ---------------------------------------------------------------------------
+* The integrator rests at the comparator threshold, and every integrator leak
+* turns that threshold into an error, so the offset is set by a large pair
+* ahead of the latch. The tail copies (vdd - vgs) / r_ref, so the drop on the
+* equal load resistors, and with it the gain, follows the supply.
+xpre_ref      pre_ref   vdd       vss       sky130_fd_pr__res_high_po  w=0.35 l=260  $ about 300 kohm, 4 uA at tt
+xpre_diode    pre_ref   pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror reference
+xpre_tail     pre_tail  pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twice the reference, 8 uA
+xpre_p        pre_n     inp       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ 200 um2 for about 0.4 mV offset sigma, weak inversion for gain
+xpre_n        pre_p     inn       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ matched to pre_p
+xpre_load_p   pre_p     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ about 150 kohm, 0.6 V drop and gain near 15 at tt
+xpre_load_n   pre_n     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ matched to pre_load_p
+
+* ---------------------------------------------------------------------------
 * StrongARM
 * ---------------------------------------------------------------------------
-* inp above inn discharges side1 first, so side1 falls and sets q.
+* pre_p above pre_n discharges side1 first, so side1 falls and sets q.
 xtail       tail   clk    vss    vss  sky130_fd_pr__nfet_01v8      w=2    l=0.15  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ 0.1 mV decided within 1.6 ns at ss_cold
-xinput_p    drain1 inp    tail   vss  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5   ad=1.74   as=1.74   pd=12.58 ps=12.58  $ lvt for 0.81 V common mode at ss_cold, 3 um2 for about 3 mV offset sigma
-xinput_n    drain2 inn    tail   vss  sky130_fd_pr__nfet_01v8_lvt  w=6    l=0.5   ad=1.74   as=1.74   pd=12.58 ps=12.58  $ matched to input_p
-xlatch_n1   side1  side2  drain1 vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ regeneration, minimum for speed
-xlatch_n2   side2  side1  drain2 vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matched to latch_n1
-xlatch_p1   side1  side2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ regeneration, minimum for speed
-xlatch_p2   side2  side1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15  ad=0.29   as=0.29   pd=2.58  ps=2.58  $ matched to latch_p1
+xinput_p    drain1 pre_p  tail   vss  sky130_fd_pr__nfet_01v8      w=8    l=1     ad=2.32   as=2.32   pd=16.58 ps=16.58  $ 8 um2, its offset divided by the preamplifier gain
+xinput_n    drain2 pre_n  tail   vss  sky130_fd_pr__nfet_01v8      w=8    l=1     ad=2.32   as=2.32   pd=16.58 ps=16.58  $ matched to input_p
+xlatch_n1   side1  side2  drain1 vss  sky130_fd_pr__nfet_01v8      w=2    l=0.3   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ regeneration, 0.6 um2 so that its mismatch stays small behind the preamplifier
+xlatch_n2   side2  side1  drain2 vss  sky130_fd_pr__nfet_01v8      w=2    l=0.3   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matched to latch_n1
+xlatch_p1   side1  side2  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.3   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ regeneration, 0.6 um2 so that its mismatch stays small behind the preamplifier
+xlatch_p2   side2  side1  vdd    vdd  sky130_fd_pr__pfet_01v8      w=2    l=0.3   ad=0.58   as=0.58   pd=4.58  ps=4.58  $ matched to latch_p1
 
 * ---------------------------------------------------------------------------
 * Precharge while clk is low
@@ -47,6 +62,8 @@ cwire_side2   side2   vss  2f
 cwire_drain1  drain1  vss  1f
 cwire_drain2  drain2  vss  1f
 cwire_tail    tail    vss  1f
+cwire_pre_p   pre_p   vss  2f
+cwire_pre_n   pre_n   vss  2f
 cwire_set     set_n   vss  1f
 cwire_clear   clear_n vss  1f
 cwire_q       q       vss  3f

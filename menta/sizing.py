@@ -85,12 +85,14 @@ def junctions(width, fingers):
     """Drain and source area and perimeter for a total width over fingers.
 
     w is the total width of all fingers (ngspice BSIM4 divides it by nf), so
-    each finger is w/nf wide and contributes 0.29*w/nf um^2 and
-    2*(w/nf + 0.29) um of diffusion.
+    each finger is w/nf wide. A single finger has a 0.29 um end strip on each
+    side. Drawn fingers share their 0.28 um strips with the next finger, so
+    each finger is given half a strip on either side, 0.14*w/nf um^2 and
+    w/nf + 0.28 um of its perimeter.
     """
-    area = 0.29 * width
-    perimeter = 2 * (width + 0.29 * fingers)
-    return area, perimeter
+    if fingers == 1:
+        return 0.29 * width, 2 * (width + 0.29)
+    return 0.14 * width, width + 0.28 * fingers
 
 
 # ---------------------------------------------------------------------------

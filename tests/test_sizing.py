@@ -92,8 +92,13 @@ def test_rewrite_fingers_and_copies(tables):
     # The tag gives the current of one copy
     line = "xm2 a b c d sky130_fd_pr__nfet_01v8 w=3 l=1 nf=2 m=4 mult=4 ad=1 as=1 pd=1 ps=1 $ gm/ID 20 at 40 uA, four units\n"
     new, _ = rewrite_line(line, "x.spice:2", tables)
-    assert new == ("xm2 a b c d sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 m=4 mult=4 ad=5.8 as=5.8 pd=41.16 ps=41.16 "
+    assert new == ("xm2 a b c d sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 m=4 mult=4 ad=2.8 as=2.8 pd=20.56 ps=20.56 "
                    "$ gm/ID 20 at 40 uA, four units\n")
+
+
+def test_shared_strips_halve_junctions():
+    assert sizing.junctions(20.0, 1) == pytest.approx((5.8, 40.58))
+    assert sizing.junctions(20.0, 4) == pytest.approx((2.8, 21.12))
 
 
 def test_untagged_lines_untouched(tables):

@@ -1,0 +1,64 @@
+* menta_chopper differential charge into the plates per period
+* ---------------------------------------------------------------------------
+* chopper_charge.sp      chopper charge injection into the integrator
+* ---------------------------------------------------------------------------
+
+.include ../ip/menta_cint.spice
+
+* ---------------------------------------------------------------------------
+* Parameters
+* ---------------------------------------------------------------------------
+* The plates start at vcmo with no signal current, so every change of the
+* plate difference over whole periods is injected charge, read on the
+* nominal 20 pF. The common-mode feedback is left out, so the plates'
+* common mode floats and only their difference is read.
+.param period = 11.765u
+.param half   = {period/2}
+.param edge   = 1n
+
+* ---------------------------------------------------------------------------
+* Supplies and clocks through kit clock buffers
+* ---------------------------------------------------------------------------
+vsupply   vdd      0  {vdd}
+vcommon   vcmo     0  {vdd/2}
+vrst      rst      0  0
+vck_src   ck_src   0  pulse(0 {vdd} {period/4} {edge} {edge} {half - edge} {period})
+vckb_src  ckb_src  0  pulse({vdd} 0 {period/4} {edge} {edge} {half - edge} {period})
+xbuf_ck   ck_src   0 0 vdd vdd ck   sky130_fd_sc_hd__clkbuf_4
+xbuf_ckb  ckb_src  0 0 vdd vdd ckb  sky130_fd_sc_hd__clkbuf_4
+croute_ck   ck   0  10f
+croute_ckb  ckb  0  10f
+
+* ---------------------------------------------------------------------------
+* Transconductor outputs, device under test and plates
+* ---------------------------------------------------------------------------
+* Output resistance as in refsel.sp, and 10 fF for the transconductor's own
+* output node.
+rgm_p     gmp  vcmo  500meg
+rgm_n     gmn  vcmo  500meg
+cgm_p     gmp  0     10f
+cgm_n     gmn  0     10f
+xdut      vdd 0 gmp gmn intp intn ck ckb rst vcmo  menta_chopper
+xcint     intp intn  menta_cint
+
+* The whole budget is 7.5 uV on the plates, so the tolerances are far below
+* the defaults. Tolerances a hundred times looser changed the first drawn
+* layout's figure by 5 percent.
+.options reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+.save v(intp) v(intn)
+
+.control
+set num_threads = 1
+tran 0.5n 37u 0 5n
+
+* ck is low and settled at every whole period, with two periods between
+* the readings
+meas tran p_start find v(intp) at=11.765u
+meas tran n_start find v(intn) at=11.765u
+meas tran p_end   find v(intp) at=35.295u
+meas tran n_end   find v(intn) at=35.295u
+let charge_fc = abs((p_end - n_end) - (p_start - n_start))/2*20e-12*1e15
+echo "charge_fc = $&charge_fc"
+.endc
+
+.end

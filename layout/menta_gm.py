@@ -1,0 +1,564 @@
+# ---------------------------------------------------------------------------
+# menta_gm.py      folded-cascode transconductor layout
+# ---------------------------------------------------------------------------
+# The p half is drawn left of x = 0 and the n half is its mirror image. Every
+# finger row has its source/drain nets on met2 tracks across the diffusion
+# and its gate nets on met2 tracks above the gate contacts. Nets pass from
+# row to row on vertical met3 trunks: shared nets near the centre line, the
+# nets of one half further out, the outputs straight above their cascodes.
+
+import re
+import sys
+from pathlib import Path
+
+import gdstk
+
+import sky130
+from sky130 import box, mos_row, snap, tap_ring
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "ip" / "menta_gm.spice"
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vbp", "vbpc", "vbnc",
+         "vbn", "vcmfb"]
+
+# ---------------------------------------------------------------------------
+# Rules and spacings (um)
+# ---------------------------------------------------------------------------
+VIA1 = 0.15
+VIA2 = 0.2
+TRACK = 0.4             # met2 track width
+TRACK_PITCH = 0.8
+TRUNK = 0.4             # met3 trunk width
+TRUNK_PITCH = 1.0
+STRAP_HALF = 0.5        # short source/drain strap about its via
+GATE_TRACK_START = 0.6  # gate contact to the first gate track
+STRIP_GAP = 0.5         # last track to a tap strip
+STRIP_TO_ROW = 0.75     # tap strip to the next diffusion
+ROW_GAP = STRIP_GAP + sky130.TAP_WIDTH + STRIP_TO_ROW
+SIDE_START = 13.0       # centre line to the rows of one half
+RING_MARGIN = 1.5       # drawn rows to the inner edge of a tap ring
+PAIR_MARGIN = 1.0       # keeps the centre of the pair within 15 um of a tap
+REGION_GAP = 2.5        # between tap rings
+
+# poly resistor, with two layers that sky130.py does not hold
+POLY_RES_ID = (66, 13)
+RPM = (86, 20)
+RES_WIDTH = 0.35
+RES_HEAD = 2.1          # contact head beyond the resistor body
+RES_SLOT = 2.0          # licon slot in the head
+RES_RPM = 0.2
+RES_RPM_WIDTH = 1.28
+RES_PSDM = 0.11
+RES_NPC = 0.095
+RES_CLEAR = 1.0         # rpm to anything else
+
+# trunk columns, by net
+SHARED = ["vss", "vdd", "vbp", "vbpc", "tail", "tail_source", "vbnc", "vbn",
+          "vcmfb", "inp", "inn"]
+HALF = ["fold", "ngate", "boost_mid", "comp", "load"]
+
+
+# ---------------------------------------------------------------------------
+# Netlist
+# ---------------------------------------------------------------------------
+def read_devices(path):
+    """Devices of menta_gm as name: (nodes, model, parameters)."""
+    text = path.read_text()
+    body = re.search(r"^\.subckt\s+menta_gm\s+([^\n]*)$(.*?)^\.ends", text,
+                     re.M | re.S | re.I)
+    if not body:
+        raise SystemExit(f"{path}: no menta_gm subcircuit")
+    ports = body.group(1).split()
+    if ports != PORTS:
+        raise SystemExit(f"{path}: ports {ports}, expected {PORTS}")
+    devices = {}
+    for line in body.group(2).splitlines():
+        code = line.split("$")[0].strip()
+        if not code or code[0] in "*+.":
+            continue
+        tokens = code.split()
+        if tokens[0][0].lower() != "x":
+            raise SystemExit(f"{path}: {tokens[0]} is not a kit device")
+        first = next(k for k, t in enumerate(tokens) if "=" in t)
+        model = tokens[first - 1].replace("sky130_fd_pr__", "")
+        values = dict(t.split("=", 1) for t in tokens[first:])
+        parameters = {k: float(values[k]) for k in ("w", "l") if k in values}
+        parameters["nf"] = int(float(values.get("nf", 1)))
+        if "m" in values and float(values["m"]) != 1:
+            raise SystemExit(f"{path}: {tokens[0]} has m=, draw it as fingers")
+        devices[tokens[0][1:]] = (tokens[1:first - 1], model, parameters)
+    return devices
+
+
+# ---------------------------------------------------------------------------
+# Drawing helpers
+# ---------------------------------------------------------------------------
+def via1(cell, x, y):
+    h = VIA1 / 2
+    box(cell, "via", x - h, y - h, x + h, y + h)
+    box(cell, "met1", x - 0.145, y - 0.165, x + 0.145, y + 0.165)
+    box(cell, "met2", x - 0.16, y - TRACK / 2, x + 0.16, y + TRACK / 2)
+
+
+def via2(cell, x, y):
+    h = VIA2 / 2
+    box(cell, "via2", x - h, y - h, x + h, y + h)
+    box(cell, "met2", x - 0.2, y - TRACK / 2, x + 0.2, y + TRACK / 2)
+    box(cell, "met3", x - TRUNK / 2, y - 0.2, x + TRUNK / 2, y + 0.2)
+
+
+class Layout:
+    def __init__(self, cell, devices):
+        self.cell = cell
+        self.devices = devices
+        self.trunk_x = {}
+        self.trunk_y = {}
+        self.drawn = {}
+
+    # terminal nets of one finger
+    def check(self, device, left, right, gate):
+        if device == "dummy":
+            return
+        nodes = self.devices[device][0]
+        drain, g, source = nodes[0], nodes[1], nodes[2]
+        if {left, right} != {drain, source} or g != gate:
+            raise SystemExit(f"{device}: drawn {left}/{gate}/{right}, "
+                             f"netlist {drain}/{g}/{source}")
+
+    def row(self, model, w, l, fingers, strips, x, y, mirror=False,
+            track_order=None, tracks_at="middle", short_straps=True):
+        """One finger row; fingers are device names, strips their nets.
+
+        A dummy finger must sit between two strips of one net, and its gate
+        is tied to that net.
+
+        Source/drain tracks sit about the middle of the diffusion, or from
+        its bottom or top edge in track_order, nearest net first. With
+        short_straps, met1 is kept on each strip only about its via.
+        """
+        if len(strips) != len(fingers) + 1:
+            raise SystemExit("strip count does not match the fingers")
+        if mirror:
+            fingers, strips = fingers[::-1], strips[::-1]
+        gates = []
+        for k, name in enumerate(fingers):
+            if name == "dummy":
+                if strips[k] != strips[k + 1]:
+                    raise SystemExit("a dummy must be shorted")
+                gates.append(strips[k])
+            else:
+                gate = self.devices[name][0][1]
+                self.check(name, strips[k], strips[k + 1], gate)
+                gates.append(gate)
+                self.drawn[name] = self.drawn.get(name, 0) + 1
+        shape = mos_row(self.cell, model, w, l, fingers, x=x, y=y,
+                        contacts="top")
+
+        # source/drain tracks across the diffusion
+        nets = []
+        for net in strips:
+            if net not in nets:
+                nets.append(net)
+        if track_order:
+            nets = [n for n in track_order if n in nets]
+        y0, y1 = shape["diff"][1], shape["diff"][3]
+        middle = (y0 + y1) / 2
+        count = len(nets)
+        strip_track = [None] * len(strips)
+        if count * TRACK_PITCH > y1 - y0 - 0.2:
+            raise SystemExit(f"{fingers[0]}: {count} tracks do not fit in w={w}")
+        for i, net in enumerate(nets):
+            if tracks_at == "bottom":
+                ty = snap(y0 + 0.5 + i * TRACK_PITCH)
+            elif tracks_at == "top":
+                ty = snap(y1 - 0.5 - i * TRACK_PITCH)
+            else:
+                ty = snap(middle + (i - (count - 1) / 2) * TRACK_PITCH)
+            xs = [(a + b) / 2 for (a, b), n in zip(shape["sd"], strips)
+                  if n == net]
+            for sx in xs:
+                via1(self.cell, sx, ty)
+            self.track(net, xs, ty)
+            for k, n in enumerate(strips):
+                if n == net:
+                    strip_track[k] = ty
+
+        if short_straps:
+            self.shorten_straps(shape, strip_track)
+
+        # gate tracks above the gate contacts
+        top = max(r[3] for r in shape["gate"])
+        gate_nets = []
+        for net in gates:
+            if net not in gate_nets:
+                gate_nets.append(net)
+        if track_order:
+            gate_nets = [n for n in track_order if n in gate_nets] + \
+                [n for n in gate_nets if n not in track_order]
+        ty = top + GATE_TRACK_START
+        for net in gate_nets:
+            ty = snap(ty)
+            xs = []
+            for rect, g in zip(shape["gate"], gates):
+                if g != net:
+                    continue
+                gx = (rect[0] + rect[2]) / 2
+                box(self.cell, "met1", rect[0], rect[1], rect[2], ty + 0.165)
+                via1(self.cell, gx, ty)
+                xs.append(gx)
+            self.track(net, xs, ty)
+            ty += TRACK_PITCH
+        shape["top"] = max(shape["bbox"][3], ty - TRACK_PITCH + TRACK / 2)
+        return shape
+
+    def shorten_straps(self, shape, strip_track):
+        """Cuts each source/drain met1 strip down to the span of its via.
+
+        The li of the strip still carries its current, and the met1 beside
+        every gate of a wide row would otherwise load the gate nets.
+        """
+        lo, hi = shape["sd_y"]
+        met1, mcon = sky130.LAYER["met1"], sky130.LAYER["mcon"]
+        spans = list(zip(shape["sd"], strip_track))
+        removed = []
+        for polygon in self.cell.polygons:
+            kind = (polygon.layer, polygon.datatype)
+            if kind not in (met1, mcon):
+                continue
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            if y0 < lo - 1e-6 or y1 > hi + 1e-6:
+                continue
+            for (a, b), ty in spans:
+                if x0 < a - 1e-6 or x1 > b + 1e-6:
+                    continue
+                if kind == met1 and y0 < ty - STRAP_HALF:
+                    removed.append(polygon)
+                elif kind == mcon and abs((y0 + y1) / 2 - ty) > STRAP_HALF - 0.145:
+                    removed.append(polygon)
+        self.cell.remove(*removed)
+        for (a, b), ty in spans:
+            box(self.cell, "met1", a, ty - STRAP_HALF, b, ty + STRAP_HALF)
+
+    def track(self, net, xs, ty):
+        tx = self.trunk(net)
+        lo = min(xs + [tx]) - 0.2
+        hi = max(xs + [tx]) + 0.2
+        box(self.cell, "met2", lo, ty - TRACK / 2, hi, ty + TRACK / 2)
+        via2(self.cell, tx, ty)
+        self.trunk_y.setdefault(net, []).append(ty)
+
+    def trunk(self, net):
+        if net not in self.trunk_x:
+            raise SystemExit(f"net {net} has no trunk column")
+        return self.trunk_x[net]
+
+    def trunks(self):
+        for net, ys in self.trunk_y.items():
+            x = self.trunk_x[net]
+            box(self.cell, "met3", x - TRUNK / 2, min(ys) - 0.3,
+                x + TRUNK / 2, max(ys) + 0.3)
+
+    def ring_tie(self, ring, net):
+        """Ties the top and bottom met1 of a tap ring to a trunk."""
+        x = self.trunk(net)
+        for side in ring["met1"]:
+            if side[2] - side[0] < side[3] - side[1]:
+                continue
+            y = snap((side[1] + side[3]) / 2)
+            via1(self.cell, x, y)
+            via2(self.cell, x, y)
+            self.trunk_y.setdefault(net, []).append(y)
+
+
+def tap_strip(cell, x0, x1, y, kind):
+    """Horizontal tap from x0 to x1 with its lower edge at y, on met1."""
+    t = sky130.TAP_WIDTH
+    box(cell, "tap", x0, y, x1, y + t)
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, x0 - sky130.IMPLANT, y - sky130.IMPLANT,
+        x1 + sky130.IMPLANT, y + t + sky130.IMPLANT)
+    mid = snap(y + t / 2)
+    half = sky130.CUT / 2
+    for v in sky130.cuts(x0 + 0.45, x1 - 0.45, sky130.LICON_SPACE):
+        box(cell, "licon", v, mid - half, v + sky130.CUT, mid + half)
+    for v in sky130.cuts(x0 + 0.45, x1 - 0.45, sky130.MCON_SPACE):
+        box(cell, "mcon", v, mid - half, v + sky130.CUT, mid + half)
+    box(cell, "li", x0 + 0.06, mid - half, x1 - 0.06, mid + half)
+    box(cell, "met1", x0 + 0.03, mid - 0.115, x1 - 0.03, mid + 0.115)
+
+
+def width_of(l, count):
+    return round(2 * sky130.DIFF_END + count * l + (count - 1) * sky130.SD_GAP, 3)
+
+
+def resistor(cell, x, y, length):
+    """Horizontal res_high_po from x; returns the met1 of both heads."""
+    w = RES_WIDTH
+    x0, x1 = x, x + 2 * RES_HEAD + length
+    body = (x0 + RES_HEAD, y, x1 - RES_HEAD, y + w)
+    box(cell, "poly", x0, y, x1, y + w)
+    cell.add(gdstk.rectangle(body[:2], body[2:], layer=POLY_RES_ID[0],
+                             datatype=POLY_RES_ID[1]))
+    rpm = (x0 - RES_RPM, y + w / 2 - RES_RPM_WIDTH / 2, x1 + RES_RPM,
+           y + w / 2 + RES_RPM_WIDTH / 2)
+    cell.add(gdstk.rectangle(rpm[:2], rpm[2:], layer=RPM[0], datatype=RPM[1]))
+    box(cell, "psdm", x0 - RES_PSDM, y - RES_PSDM, x1 + RES_PSDM, y + w + RES_PSDM)
+    box(cell, "npc", x0 - RES_NPC, y - RES_NPC, x1 + RES_NPC, y + w + RES_NPC)
+    heads = []
+    for start in (x0 + 0.08, x1 - 0.08 - RES_SLOT):
+        cy = y + w / 2
+        box(cell, "licon", start, cy - 0.095, start + RES_SLOT, cy + 0.095)
+        box(cell, "li", start - 0.08, y, start + RES_SLOT + 0.08, y + w)
+        mid = start + RES_SLOT / 2
+        for k in (-1, 0, 1):
+            mx = mid + k * 0.4
+            box(cell, "mcon", mx - 0.085, cy - 0.085, mx + 0.085, cy + 0.085)
+        heads.append(box(cell, "met1", start, cy - 0.145, start + RES_SLOT,
+                         cy + 0.145))
+    return heads, rpm
+
+
+# ---------------------------------------------------------------------------
+# Cell
+# ---------------------------------------------------------------------------
+def draw(devices):
+    cell = gdstk.Cell("menta_gm")
+    lay = Layout(cell, devices)
+
+    # trunk columns
+    for k, net in enumerate(SHARED):
+        lay.trunk_x[net] = (k - (len(SHARED) - 1) / 2) * TRUNK_PITCH
+    for k, net in enumerate(HALF):
+        x = SIDE_START - 1.5 - k * TRUNK_PITCH
+        lay.trunk_x[f"{net}_p"] = -x
+        lay.trunk_x[f"{net}_n"] = x
+
+    def size(name):
+        nodes, model, p = devices[name]
+        return model, p["w"] / p["nf"], p["l"], p["nf"]
+
+    def to_n(net):
+        if net == "outp":
+            return "outn"
+        return net[:-2] + "_n" if net.endswith("_p") else net
+
+    def side_rows(name_p, name_n, strips_p, y, x_start=SIDE_START,
+                  fingers_p=None, track_order=None, tracks_at="middle"):
+        """A row of the p half and its mirror image in the n half."""
+        model, w, l, nf = size(name_p)
+        fingers = fingers_p or [name_p] * nf
+        width = width_of(l, len(fingers))
+        strips_n = [to_n(s) for s in strips_p]
+        order_n = [to_n(s) for s in track_order] if track_order else None
+        fingers_n = [name_n if f == name_p else f for f in fingers]
+        left = lay.row(model, w, l, fingers, strips_p, -x_start - width, y, track_order=track_order,
+                       tracks_at=tracks_at)
+        right = lay.row(model, w, l, fingers_n, strips_n, x_start, y,
+                        mirror=True, track_order=order_n, tracks_at=tracks_at)
+        return left, right
+
+    nmos_strips, pmos_strips = [], []
+
+    def after(top, strips):
+        """Next row above a band, with a tap strip in between."""
+        strips.append(snap(top + STRIP_GAP))
+        return top + ROW_GAP
+
+    def centre_row(name, fingers, strips, y):
+        model, w, l, nf = size(name)
+        width = width_of(l, len(fingers))
+        return lay.row(model, w, l, fingers, strips, -width / 2, y)
+
+    # ---- input pair in its own well, at the bottom
+    # ABBA units of two fingers sharing a drain, sources on the tail
+    y = 0.0
+    nf = size("pair_p")[3]
+    if nf % 4:
+        raise SystemExit("the pair needs a multiple of four fingers a side")
+    units = "ABBA" * (nf // 4)
+    fingers, strips = ["dummy"], ["tail", "tail"]
+    for u in units:
+        name, drain = ("pair_p", "fold_n") if u == "A" else ("pair_n", "fold_p")
+        fingers += [name, name]
+        strips += [drain, "tail"]
+    fingers.append("dummy")
+    strips.append("tail")
+    pair = centre_row("pair_p", fingers, strips, y)
+    pair_ring = (pair["bbox"][0] - PAIR_MARGIN - 0.29, pair["bbox"][1] - RING_MARGIN - 0.29,
+                 pair["bbox"][2] + PAIR_MARGIN + 0.29, pair["top"] + RING_MARGIN + 0.29)
+    ring_pair = tap_ring(cell, *pair_ring, "n")
+    lay.ring_tie(ring_pair, "tail")
+
+    # ---- NMOS rows in a substrate ring
+    y = ring_pair["bbox"][3] + REGION_GAP + 0.29 + RING_MARGIN
+    nmos_bottom = y
+
+    # folding sinks, units of two fingers sharing a drain, ABAB
+    gates_a = [("sink_p", "sink_p"), ("sink_p", "sink_cmfb_p"),
+               ("sink_p", "sink_p"), ("sink_cmfb_p", "sink_p"),
+               ("sink_cmfb_p", "sink_p")]
+    fingers, strips = ["dummy"], ["vss", "vss"]
+    for k in range(10):
+        if k % 2 == 0:
+            pair_names = gates_a[k // 2]
+            drain = "fold_p"
+        else:
+            a = gates_a[(9 - k) // 2]
+            pair_names = tuple(n.replace("_p", "_n") for n in a[::-1])
+            drain = "fold_n"
+        fingers += list(pair_names)
+        strips += [drain, "vss"]
+    fingers.append("dummy")
+    strips.append("vss")
+    sinks = centre_row("sink_p", fingers, strips, y)
+    y = after(sinks["top"], nmos_strips)
+
+    # boost compensation capacitors and zero resistors
+    caps = side_rows("boost_comp_p", "boost_comp_n", ["vss", "vss"], y)
+    res_length = devices["boost_zero_p"][2]["l"]
+    res_y = snap(after(max(c["top"] for c in caps), nmos_strips) + RES_CLEAR)
+    heads_p, rpm_p = resistor(cell, -SIDE_START - 2 * RES_HEAD - res_length,
+                              res_y, res_length)
+    heads_n, rpm_n = resistor(cell, SIDE_START, res_y, res_length)
+    ty = snap(rpm_p[3] + 0.6)
+    for heads, side in ((heads_p, "p"), (heads_n, "n")):
+        outer, inner = (heads[0], heads[1]) if side == "p" else (heads[1], heads[0])
+        for head, net, offset in ((outer, f"ngate_{side}", 0.0),
+                                  (inner, f"comp_{side}", TRACK_PITCH)):
+            hx = snap((head[0] + head[2]) / 2)
+            box(cell, "met1", hx - 0.145, head[1], hx + 0.145, ty + offset + 0.165)
+            via1(cell, hx, ty + offset)
+            lay.track(net, [hx], ty + offset)
+    y = after(ty + TRACK_PITCH + TRACK / 2, nmos_strips)
+
+    # boost cascodes, boost devices and NMOS cascodes
+    bcas = side_rows("boost_cascode_n_p", "boost_cascode_n_n",
+                     ["boost_mid_p", "ngate_p"], y)
+    y = after(max(r["top"] for r in bcas), nmos_strips)
+    boost = side_rows("boost_n_p", "boost_n_n", ["vss", "boost_mid_p", "vss"],
+                      y)
+    y = after(max(r["top"] for r in boost), nmos_strips)
+
+    # Each output trunk runs straight up from the NMOS cascode drain to the
+    # inner drain strip of the PMOS cascodes, and both tracks face the gap
+    # between the wells, so that the outputs cross no other row.
+    pcas_model, pcas_w, pcas_l, pcas_nf = size("cascode_p_p")
+    pcas_width = width_of(pcas_l, pcas_nf + 2)
+    bload_l = size("boost_load_n_p")[2]
+    pcas_start = SIDE_START + width_of(bload_l, 1) + 3.0
+    inner = pcas_nf if pcas_nf % 2 == 0 else pcas_nf - 1
+    out_x = snap(pcas_start + pcas_width - sky130.DIFF_END
+                 - inner * (pcas_l + sky130.SD_GAP) + sky130.SD_GAP / 2)
+    lay.trunk_x["outp"] = -snap(out_x)
+    lay.trunk_x["outn"] = snap(out_x)
+    ncas = side_rows("cascode_n_p", "cascode_n_n", ["fold_p", "outp"], y,
+                     x_start=snap(out_x - sky130.DIFF_END / 2),
+                     track_order=["outp", "fold_p"], tracks_at="top")
+    nmos_top = max(r["top"] for r in ncas)
+
+    nmos_rows = [sinks] + list(caps) + list(bcas) + list(boost) + list(ncas)
+    x0 = min(r["bbox"][0] for r in nmos_rows + [{"bbox": rpm_p}])
+    x1 = max(r["bbox"][2] for r in nmos_rows + [{"bbox": rpm_n}])
+    ring_nmos = tap_ring(cell, x0 - RING_MARGIN - 0.29,
+                         nmos_bottom - RING_MARGIN - 0.29 - 0.5,
+                         x1 + RING_MARGIN + 0.29, nmos_top + RING_MARGIN + 0.29,
+                         "p")
+    lay.ring_tie(ring_nmos, "vss")
+    outer = ring_nmos["met1"][0]
+    for sy in nmos_strips:
+        tap_strip(cell, outer[0], outer[2], sy, "p")
+
+    # ---- PMOS rows in the supply well
+    y = ring_nmos["bbox"][3] + REGION_GAP + 0.29 + RING_MARGIN
+    pmos_bottom = y
+    fingers = ["dummy"] + ["cascode_p_p"] * pcas_nf + ["dummy"]
+    strips = ["load_p", "load_p"]
+    for k in range(pcas_nf):
+        strips.append("outp" if k % 2 == 0 else "load_p")
+    strips.append("load_p")
+    pcas = side_rows("cascode_p_p", "cascode_p_n", strips, y,
+                     x_start=pcas_start, fingers_p=fingers,
+                     track_order=["outp", "load_p"], tracks_at="bottom")
+
+    # boost loads beside the cascodes, next to the boost amplifiers
+    bload = side_rows("boost_load_n_p", "boost_load_n_n", ["ngate_p", "vdd"],
+                      y)
+    y = after(max(r["top"] for r in pcas + bload), pmos_strips)
+
+    # PMOS loads, ABBA units of two fingers sharing a drain
+    fingers, strips = ["dummy"], ["vdd", "vdd"]
+    nf = size("load_p")[3]
+    if nf % 2:
+        raise SystemExit("the loads need an even finger count")
+    for u in ("ABBA" * nf)[:nf]:
+        name, drain = ("load_p", "load_p") if u == "A" else ("load_n", "load_n")
+        fingers += [name, name]
+        strips += [drain, "vdd"]
+    fingers.append("dummy")
+    strips.append("vdd")
+    loads = centre_row("load_p", fingers, strips, y)
+    y = after(loads["top"], pmos_strips)
+
+    model, w, l, nf = size("tail_cascode")
+    fingers = ["dummy"] + ["tail_cascode"] * nf + ["dummy"]
+    strips = ["tail_source", "tail_source"]
+    for k in range(nf):
+        strips.append("tail" if k % 2 == 0 else "tail_source")
+    strips.append("tail_source")
+    tcas = centre_row("tail_cascode", fingers, strips, y)
+    y = after(tcas["top"], pmos_strips)
+
+    model, w, l, nf = size("tail")
+    fingers = ["dummy"] + ["tail"] * nf + ["dummy"]
+    strips = ["vdd", "vdd"]
+    for k in range(nf):
+        strips.append("tail_source" if k % 2 == 0 else "vdd")
+    strips.append("vdd")
+    tail = centre_row("tail", fingers, strips, y)
+    pmos_top = tail["top"]
+
+    pmos_rows = list(pcas) + list(bload) + [loads, tcas, tail]
+    x0 = min(r["bbox"][0] for r in pmos_rows)
+    x1 = max(r["bbox"][2] for r in pmos_rows)
+    ring_pmos = tap_ring(cell, x0 - RING_MARGIN - 0.29,
+                         pmos_bottom - RING_MARGIN - 0.29,
+                         x1 + RING_MARGIN + 0.29, pmos_top + RING_MARGIN + 0.29,
+                         "n")
+    lay.ring_tie(ring_pmos, "vdd")
+    outer = ring_pmos["met1"][0]
+    for sy in pmos_strips:
+        tap_strip(cell, outer[0], outer[2], sy, "n")
+
+    # ---- every netlist finger drawn once
+    for name, (nodes, model, parameters) in devices.items():
+        if model.startswith("res_"):
+            if parameters["w"] != RES_WIDTH:
+                raise SystemExit(f"{name}: only w={RES_WIDTH} is drawn")
+            continue
+        if lay.drawn.get(name, 0) != parameters["nf"]:
+            raise SystemExit(f"{name}: {lay.drawn.get(name, 0)} fingers drawn, "
+                             f"nf={parameters['nf']}")
+
+    # ---- trunks and port labels
+    lay.trunks()
+    for net in PORTS:
+        x = lay.trunk_x[net]
+        ys = lay.trunk_y[net]
+        ly = snap((min(ys) + max(ys)) / 2)
+        rect = (x - TRUNK / 2, ly - 0.2, x + TRUNK / 2, ly + 0.2)
+        sky130.label(cell, net, "met3", x, ly, rect)
+    return cell
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: menta_gm.py OUT.gds")
+    library = gdstk.Library("menta_gm", unit=1e-6, precision=1e-9)
+    library.add(draw(read_devices(NETLIST)))
+    out = Path(sys.argv[1])
+    out.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()

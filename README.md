@@ -140,15 +140,43 @@ The leaf blocks and their ports are listed below.
 |---|---|---|
 | menta_bias | vdd vss en vbp vbpc vbnc vbn vcmi vcmo | beta-multiplier on res_high_po with start-up, cascode biases, vcmi near 0.4 V, vcmo = vdd/2 |
 | menta_driver | vdd vss en in heat | tapered CMOS inverter chain for the 1.6 kohm heater |
-| menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS cascodes |
-| menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates and the reset switches to vcmo |
-| menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves |
+| menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS cascodes, drawn |
+| menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates, the reset switches to vcmo and their inverter, drawn |
+| menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves, drawn |
 | menta_cmfb | vdd vss outp outn vcmo vbn phi1 phi2 rst vcmfb | switched-capacitor common-mode feedback onto part of the folding sinks |
-| menta_comparator | vdd vss inp inn clk q qb | StrongARM latch and SR latch |
+| menta_comparator | vdd vss inp inn clk q qb | static preamplifier, StrongARM latch and SR latch |
 | menta_refsel | vdd vss ref_lo ref_hi bit ck ckb | kit standard cells, selects the chopper clock |
 | menta_readout | vdd vss en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level, connects the blocks |
 
-## 5 Make Targets
+## 5 Drawn Core
+
+The transconductor, the chopper and the integrating capacitor are drawn by
+one gdstk script each in layout/, which reads every device's model, size and
+finger count from the cell's netlist in ip/, so the drawing cannot drift from
+the schematic. layout/sky130.py holds the layer numbers, the MOS finger row
+and the tap ring that the scripts share. `make core-gds` draws the three
+cells into build/gds/ and runs DRC (the kit's KLayout deck and Magic's full
+rules), LVS (Magic and netgen) and the extraction through
+`signoff run signoff/menta_core.toml`. signoff/menta.toml simulates the same
+extracted netlists in every bench.
+
+The matching of each cell is listed below, with its area from that run.
+
+| Cell | Area | Matching |
+|---|---|---|
+| menta_gm | 41339 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks with their CMFB share and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line |
+| menta_chopper | 125 um2 | straight and crossed switch columns mirrored, so that both plates and both transconductor nodes see equal wiring |
+| menta_cint | 29309 um2 | 16 MIM units of 1.25 pF in an ABBA/BAAB common centroid of the two anti-parallel halves, inside a ring of 20 shorted dummy units |
+
+![menta_gm](doc/img/menta_gm.png)
+
+![menta_chopper](doc/img/menta_chopper.png)
+
+![menta_cint](doc/img/menta_cint.png)
+
+The views are made by `make views` (layout/views.py) from the drawn GDS.
+
+## 6 Make Targets
 
 The targets below run one bench at one corner (CORNER=tt by default) or build
 a generated view.
@@ -158,12 +186,17 @@ a generated view.
 | `make` | Python environment, ETF view and the loop bench at the typical corner |
 | `make etf` | build/etf/menta_etf.spice from menta/etf.py |
 | `make sizing` | gm/ID tables, sizes written into ip/menta_gm.spice and ip/menta_bias.spice, VDS - VDSsat of every transconductor device at ss_cold and ff_hot (bench gm_op, which fails while one of its rows is missed) |
+| `make gds` | the three drawn cells in build/gds/ |
+| `make core-gds` | the drawn cells, then DRC, LVS and extraction in signoff/menta_core.toml |
+| `make views` | doc/img/ views of the drawn cells |
 | `make loop` | whole-circuit loop bench, error, power and step |
 | `make known-answer` | loop on a 75 degree sinusoid |
 | `make leak` | integrator leak time constant |
+| `make offset` | comparator offset, 30 mismatch samples at tt |
+| `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
 | `make test` | pytest, then signoff on every configuration |
 
-## 6 Open Items
+## 7 Open Items
 
 Rows not met yet and parts not built yet are listed in signoff/pending with
 their reasons.
