@@ -33,7 +33,7 @@ Each attempt was run through gm_op at tt, ss_cold, ss_hot and ff_hot. The table 
 | 2 | as 1, boost gate on a pfet_01v8_lvt follower above the load node, boost pfet_01v8 2 / 2 to 20 / 1 or pfet_01v8_lvt 1 / 4 and 2 / 4 (five runs) | 43 to 153 | 0.22 to 0.78 | -606 to -85 |
 | 3 | as 1, nfet_01v8_lvt follower 4 / 2 below the load node, pfet_01v8 boost 10 / 2 | 14.7, 37.3, 18.5, 14.9 | 110, 11.4, 64.7, 86.0 | 184, -1, 135, 106 |
 | 4 | as 3, boost 20 / 2, cascode well on the load node | 12.3, 18.4, 15.8, 13.0 | 113, 57.0, 64.5, 68.5 | 232, 100, 122, -1 |
-| 5 | as 4, boost cascode 3 / 2 down to 1 / 2, main cascode 6 / 0.5 down to 4 / 0.5 (four runs) | 21.1 to 27.5 at ss_cold | 44 to 113 | smallest 19 to 54 |
+| 5 | as 4 with boost 15 / 2, boost cascode 3 / 2 down to 1 / 2, main cascode 6 / 0.5 down to 4 / 0.5, or as 3 with boost 20 / 2 and main cascode 8 / 0.5 (five runs) | 21.1 to 30.7 at ss_cold | 44 to 113 | smallest 19 to 54 |
 | 6 | as 4, boost 15 / 2 without its own cascode | 12.4, 20.9, 15.9, 12.9 | 108, 53.2, 61.0, 64.8 | 211, 84, 148, 90 |
 | 7 | as 4, boost 20 / 2 without its own cascode | 12.3, 18.3, 15.9, 13.1 | 109, 56.0, 59.0, 54.9 | 233, 102, 121, 62 |
 | 8 | as 7, MOS capacitor 5 x 5 to 10 x 10 um | 13.0, 19.1, 17.7, 14.9 | 109, 56.0, 59.0, 54.9 | 233, 102, 121, 62 |
@@ -63,11 +63,20 @@ gm_op reads the lag and Gm with the outputs shorted to vcmo, where the PMOS casc
 
 The leak bench reads a time constant of 1.48 ms at ss_hot with the present schematic and 3.25 ms with attempt 8, against the 10 ms of leak_tau. Taken as a leak rate linear in the swapped capacitance, with cout_ff as that capacitance and the output-resistance share of gm_op removed, the two runs give 0.0074 per ms for each fF and leave about 22 fF-equivalent of leak outside the transconductor outputs (the other swapped nodes and the CMFB refresh, which were not separated). On that estimate the bench would read about 5.7 ms even with no output capacitance at all, so leak_tau cannot be met by the transconductor alone.
 
-LOOP_PLACEHOLDER
+The loop bench was run at ss_hot with the three fixed-seed mismatch samples of loop_error_mismatch_hot (at most 1.0 degree). The present schematic was run with the first two samples only. The earlier column is a run with the same seeds of the readout schematic before notes 46 and 60. The table below gives the signed error in degrees.
+
+| Run | Earlier schematic | Present schematic | Attempt 8 |
+|---|---|---|---|
+| nominal | +0.002 | +0.063 | +0.150 |
+| sample 1 | -0.916 | -0.173 | +0.090 |
+| sample 2 | +1.272 | SAMPLE2 | -0.113 |
+| sample 3 | +0.136 | not run | +0.195 |
+
+Attempt 8 meets the row, with 0.195 degree at its worst sample. SPREAD The nominal error rose by 0.09 degree with attempt 8, and the cause was not traced. The readout power at ss_hot rose from 0.258 to 0.270 mW (readout_power, at most 0.4 mW).
 
 ## 5 Landing
 
-The change would need the following before it could land.
+On the schematic, attempt 8 brings cout_ff under 20 fF at all four corners (19.1 fF at ss_cold) and keeps every other row that binds menta_gm. It also meets loop_error_mismatch_hot, but it leaves leak_tau at 3.25 ms. The change would need the following before it could land.
 
 - Draw six new devices per side (follower, follower sink, boost, boost sink, resistor and MOS capacitor) and redraw each PMOS cascode as one finger in its own n-well on the load node, apart from the load's well on vdd.
 - Keep the output wiring short. The drawn cell carries 14.6 fF of wiring on each output (note 40), so with 13.0 to 19.1 fF on the schematic the row gm_output_capacitance would still be missed on the extracted layout unless that wiring shrinks to a few fF.
