@@ -40,7 +40,10 @@ drawn. Those of section 3 name their run and netlist.
        swap alone limits tau to T C / (2 C_node), 5.9 ms at 20 fF; the
        refresh capacitors (25 fF) add T 2C / Cr = 19 ms. The bench reads
        about 1 ms with 68 to 86 fF per node. The loop rerun with 1 mV more DC
-       in the EMF is not built yet.
+       in the EMF (scratch deck at ss_hot and ff_hot) did not finish within
+       its time-out on the extracted core, so it has no figure yet. The
+       mismatch runs of L1 (about 1 degree per mV of transconductor offset
+       at ss_hot) put it far over the 0.1 degree that R1 allows.
    * - R2
      - A pfet_01v8 input pair at vcmi = 0.5 V leaves the tail source in
        triode at ss_cold, and the supply rejection falls to about 50 dB.
@@ -131,11 +134,10 @@ shortest bench that shows it.
        Rout then take each period is the same for both bits, so it moves mu
        directly. 10 mV costs about 0.85 degree at ss_hot.
      - serious
-     - The refresh capacitors are now 25 fF. The comparator offset limit and
-       its line in the error budget are not set yet.
-     - Open (signoff/pending). The loop at ss_hot with both 3-sigma offsets
-       inserted is not built yet. With the present leak (tau near 1 ms) the
-       case is worse than the plan assumed.
+     - The refresh capacitors are now 25 fF, and the comparator has a
+       preamplifier (L1 below).
+     - Row comparator_offset_3sigma and the inserted-offset runs of
+       doc/notes/35, under L1.
    * - S2
      - A plain folded cascode may not reach Rout,diff x C = 10 ms.
      - serious
@@ -179,10 +181,14 @@ finding below is closed by the row or run named in its last column.
        5.5 to 0.45 mV, and the 3-sigma offset now moves the error by +0.21
        and -0.15 degree at ss_hot (doc/notes/35). The swapped capacitance is
        unchanged and stays open (gm_output_capacitance, leak_tau).
-     - Rows comparator_offset_3sigma (bench comparator_offset, 30 samples,
-       within 2 mV) and loop_error_mismatch_hot (loop at ss_hot, 3 samples,
-       at most 1.0 degree). The inserted-offset runs are recorded in
-       doc/notes/35.
+     - Row comparator_offset_3sigma (bench comparator_offset, 30 samples,
+       within 2 mV). The inserted-offset runs are recorded in
+       doc/notes/35. The loop at ss_hot with 3 mismatch samples (at most 1.0
+       degree) read -0.92, +1.27 and +0.14 degrees on the schematic of the
+       first transconductor and bias, because the transconductor's own
+       offset (sigma 0.81 mV) leaks through the same 1 ms leak, and -0.17
+       and -0.70 on samples 1 and 2 of the present schematic (doc/notes/47).
+       It is open in signoff/pending and not yet in CI.
    * - L2
      - The gain-boost loops had 33.9 to 39.4 degrees of equivalent phase
        margin, and the drawn folding node adds capacitance.

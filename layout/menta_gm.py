@@ -369,21 +369,42 @@ def draw(devices):
         width = width_of(l, len(fingers))
         return lay.row(model, w, l, fingers, strips, -width / 2, y)
 
+    def region_ring(boxes, bottom, top, kind, net, strip_ys):
+        """Tap ring around a region of rows, tied to net, with its tap strips."""
+        x0 = min(b[0] for b in boxes)
+        x1 = max(b[2] for b in boxes)
+        ring = tap_ring(cell, x0 - RING_MARGIN - 0.29, bottom - RING_MARGIN - 0.29,
+                        x1 + RING_MARGIN + 0.29, top + RING_MARGIN + 0.29, kind)
+        lay.ring_tie(ring, net)
+        outer = ring["met1"][0]
+        for sy in strip_ys:
+            tap_strip(cell, outer[0], outer[2], sy, kind)
+        return ring
+
+    def abba_row(name_a, name_b, drain_a, drain_b, source, y):
+        """ABBA units of two fingers sharing a drain, a dummy at each end."""
+        nf = size(name_a)[3]
+        fingers, strips = ["dummy"], [source, source]
+        for unit in ("ABBA" * nf)[:nf]:
+            name, drain = (name_a, drain_a) if unit == "A" else (name_b, drain_b)
+            fingers += [name, name]
+            strips += [drain, source]
+        return centre_row(name_a, fingers + ["dummy"], strips + [source], y)
+
+    def single_row(name, outer, inner, y):
+        """One device with a dummy at each end, inner and outer strips alternating."""
+        nf = size(name)[3]
+        fingers = ["dummy"] + [name] * nf + ["dummy"]
+        strips = [outer, outer] + [inner if k % 2 == 0 else outer for k in range(nf)] + [outer]
+        return centre_row(name, fingers, strips, y)
+
     # ---- input pair in its own well, at the bottom
     # ABBA units of two fingers sharing a drain, sources on the tail
     y = 0.0
     nf = size("pair_p")[3]
     if nf % 4:
         raise SystemExit("the pair needs a multiple of four fingers a side")
-    units = "ABBA" * (nf // 4)
-    fingers, strips = ["dummy"], ["tail", "tail"]
-    for u in units:
-        name, drain = ("pair_p", "fold_n") if u == "A" else ("pair_n", "fold_p")
-        fingers += [name, name]
-        strips += [drain, "tail"]
-    fingers.append("dummy")
-    strips.append("tail")
-    pair = centre_row("pair_p", fingers, strips, y)
+    pair = abba_row("pair_p", "pair_n", "fold_n", "fold_p", "tail", y)
     pair_ring = (pair["bbox"][0] - PAIR_MARGIN - 0.29, pair["bbox"][1] - RING_MARGIN - 0.29,
                  pair["bbox"][2] + PAIR_MARGIN + 0.29, pair["top"] + RING_MARGIN + 0.29)
     ring_pair = tap_ring(cell, *pair_ring, "n")
@@ -457,16 +478,8 @@ def draw(devices):
     nmos_top = max(r["top"] for r in ncas)
 
     nmos_rows = [sinks] + list(caps) + list(bcas) + list(boost) + list(ncas)
-    x0 = min(r["bbox"][0] for r in nmos_rows + [{"bbox": rpm_p}])
-    x1 = max(r["bbox"][2] for r in nmos_rows + [{"bbox": rpm_n}])
-    ring_nmos = tap_ring(cell, x0 - RING_MARGIN - 0.29,
-                         nmos_bottom - RING_MARGIN - 0.29 - 0.5,
-                         x1 + RING_MARGIN + 0.29, nmos_top + RING_MARGIN + 0.29,
-                         "p")
-    lay.ring_tie(ring_nmos, "vss")
-    outer = ring_nmos["met1"][0]
-    for sy in nmos_strips:
-        tap_strip(cell, outer[0], outer[2], sy, "p")
+    ring_nmos = region_ring([r["bbox"] for r in nmos_rows] + [rpm_p, rpm_n],
+                            nmos_bottom - 0.5, nmos_top, "p", "vss", nmos_strips)
 
     # ---- PMOS rows in the supply well
     y = ring_nmos["bbox"][3] + REGION_GAP + 0.29 + RING_MARGIN
@@ -486,48 +499,19 @@ def draw(devices):
     y = after(max(r["top"] for r in pcas + bload), pmos_strips)
 
     # PMOS loads, ABBA units of two fingers sharing a drain
-    fingers, strips = ["dummy"], ["vdd", "vdd"]
-    nf = size("load_p")[3]
-    if nf % 2:
+    if size("load_p")[3] % 2:
         raise SystemExit("the loads need an even finger count")
-    for u in ("ABBA" * nf)[:nf]:
-        name, drain = ("load_p", "load_p") if u == "A" else ("load_n", "load_n")
-        fingers += [name, name]
-        strips += [drain, "vdd"]
-    fingers.append("dummy")
-    strips.append("vdd")
-    loads = centre_row("load_p", fingers, strips, y)
+    loads = abba_row("load_p", "load_n", "load_p", "load_n", "vdd", y)
     y = after(loads["top"], pmos_strips)
 
-    model, w, l, nf = size("tail_cascode")
-    fingers = ["dummy"] + ["tail_cascode"] * nf + ["dummy"]
-    strips = ["tail_source", "tail_source"]
-    for k in range(nf):
-        strips.append("tail" if k % 2 == 0 else "tail_source")
-    strips.append("tail_source")
-    tcas = centre_row("tail_cascode", fingers, strips, y)
+    tcas = single_row("tail_cascode", "tail_source", "tail", y)
     y = after(tcas["top"], pmos_strips)
-
-    model, w, l, nf = size("tail")
-    fingers = ["dummy"] + ["tail"] * nf + ["dummy"]
-    strips = ["vdd", "vdd"]
-    for k in range(nf):
-        strips.append("tail_source" if k % 2 == 0 else "vdd")
-    strips.append("vdd")
-    tail = centre_row("tail", fingers, strips, y)
+    tail = single_row("tail", "vdd", "tail_source", y)
     pmos_top = tail["top"]
 
     pmos_rows = list(pcas) + list(bload) + [loads, tcas, tail]
-    x0 = min(r["bbox"][0] for r in pmos_rows)
-    x1 = max(r["bbox"][2] for r in pmos_rows)
-    ring_pmos = tap_ring(cell, x0 - RING_MARGIN - 0.29,
-                         pmos_bottom - RING_MARGIN - 0.29,
-                         x1 + RING_MARGIN + 0.29, pmos_top + RING_MARGIN + 0.29,
-                         "n")
-    lay.ring_tie(ring_pmos, "vdd")
-    outer = ring_pmos["met1"][0]
-    for sy in pmos_strips:
-        tap_strip(cell, outer[0], outer[2], sy, "n")
+    ring_pmos = region_ring([r["bbox"] for r in pmos_rows], pmos_bottom,
+                            pmos_top, "n", "vdd", pmos_strips)
 
     # ---- every netlist finger drawn once
     for name, (nodes, model, parameters) in devices.items():

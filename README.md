@@ -31,46 +31,58 @@ chopper sits directly ahead of the integrating capacitor.
 ## 2 Results
 
 The table below holds the specification's rows as run by
-`signoff run signoff/menta.toml` on the schematic netlists (no block is drawn
-or extracted yet), at the four corners of menta.limits.toml: tt (1.80 V,
-27 C), ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V,
-125 C). Each figure names its bench and the corner or sample of the worst
-value.
+`signoff run signoff/menta.toml` in a fresh clone, at the four corners of
+menta.limits.toml: tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C), ss_hot
+(1.62 V, 125 C) and ff_hot (1.98 V, 125 C). In that run the transconductor,
+the chopper and the integrating capacitor are their extracted layouts and
+the other blocks are schematics (column "extracted"). The column "schematic"
+comes from `signoff sim signoff/menta.toml BENCH --schematic` at the same
+corners, with every block as its schematic; the whole-circuit benches were
+not run that way on this design. Each figure names its bench and the corner
+or sample of the worst value.
 
-| Row | Limit | Result, schematic | Bench, where |
-|---|---|---|---|
-| loop_error_typical | at most 1.2 deg | 0.35 deg | loop, tt |
-| loop_error | at most 2.0 deg | 0.46 deg | loop, ss_cold |
-| loop_error_mismatch | at most 2.0 deg | 0.90 deg | loop, tt sample 3 of 3 |
-| readout_power | at most 0.4 mW | 0.261 mW | loop, tt |
-| gm_noise | at most 15 nV/rtHz | 13.6 nV/rtHz (.noise estimate) | gm_noise, ss_hot |
-| gm_psrr | at least 75 dB | 88.5 dB | gm_psrr, ss_cold sample 5 of 10 |
-| cmfb_stability | at least 60 deg | 78.1 deg | cmfb, ss_cold |
-| bias_startup | at most 20 us | 0 us | startup, every corner |
-| model_agreement, precise_error, precise_resolution, fast_resolution | | not built | model |
-| decimator_bench, decimator_reset, flow_* | | not built | decimator, flow |
+| Row | Limit | Schematic | Extracted | Bench, where |
+|---|---|---|---|---|
+| loop_error_typical | at most 1.2 deg | not run | 0.31 deg | loop, tt |
+| loop_error | at most 2.0 deg | not run | 0.44 deg | loop, ss_cold |
+| loop_error_mismatch | at most 2.0 deg | not run | 0.43 deg | loop, tt sample 1 of 3 |
+| readout_power | at most 0.4 mW | not run | 0.272 mW | loop, tt |
+| gm_noise | at most 15 nV/rtHz | 13.9 nV/rtHz | 13.9 nV/rtHz (.noise estimate) | gm_noise, ss_hot |
+| gm_psrr | at least 75 dB | not run | 82.1 dB | gm_psrr, ss_cold sample 9 of 10 |
+| cmfb_stability | at least 60 deg | 66.3 deg | 80.0 deg | cmfb, ss_cold |
+| bias_startup | at most 20 us | not run | 0 us | startup, every corner |
+| model_agreement, precise_error, precise_resolution, fast_resolution | | not built | not built | model |
+| decimator_bench, decimator_reset, flow_* | | not built | not built | decimator, flow |
 
-The signed loop error is +0.35, +0.46, +0.05 and -0.13 degree at tt,
-ss_cold, ss_hot and ff_hot, a spread of 0.59 degree against the stretch goal
-of 0.2. The loop bench took 514 s of CPU at tt in that run, with eight runs
-sharing eight cores, and 290 to 360 s in single-corner `signoff sim` runs
-with fewer jobs beside it.
+The signed loop error on the extracted core is +0.31, +0.44, +0.04 and
+-0.01 degree at tt, ss_cold, ss_hot and ff_hot, a spread of 0.45 degree
+against the stretch goal of 0.2. Each whole-circuit run took 1,740 to 2,030 s
+of CPU with eight runs sharing eight cores, and that CI run took 41 minutes.
 
-The design review adds its own rows, listed below from the same run.
+The design review adds its own rows, listed below from the same runs.
 
-| Row | Limit | Result, schematic | Bench, where |
-|---|---|---|---|
-| known_answer_density (R3) | 0.4422 to 0.4578 | 0.4552 | known_answer, tt |
-| loop_start_steps (R4) | at most 1 step | 0.36 | loop, ss_hot |
-| loop_start_cm (R4) | within 10 mV | 11.3 mV, missed | loop, ff_hot |
-| leak_tau (R1) | at least 10 ms | 0.93 ms, missed | leak, ff_hot |
-| gm_tau (R5) | at least 10 ms | 11.6 ms | gm_op, ss_hot |
-| gm_delay | at most 0.2 deg | 0.184 deg | gm_op, ss_hot |
-| gm_output_capacitance (R1) | at most 20 fF | 86 fF, missed | gm_op, ss_hot |
-| gm_headroom (R2, R5) | at least 50 mV | 93 mV | gm_op, ff_hot |
-| boost_stability | at least 45 deg | 33.9 deg, missed | boost, ss_cold |
-| comparator_kickback (R7) | at most 0.15 fC | 0.034 fC | kickback, tt |
-| refsel_delay_lo, refsel_delay_hi (R10) | at most 3 ns | 0.54 ns, 0.51 ns | refsel, ss_cold |
+| Row | Limit | Schematic | Extracted | Bench, where |
+|---|---|---|---|---|
+| known_answer_density (R3) | 0.4422 to 0.4578 | not run | 0.4549 | known_answer, tt |
+| loop_start_steps (R4) | at most 1 step | not run | 0.37 | loop, ss_hot |
+| loop_start_cm (R4) | within 10 mV | not run | 12.2 mV, missed | loop, ff_hot |
+| leak_tau (R1) | at least 10 ms | not run | 1.23 ms, missed | leak, ff_hot |
+| gm_tau (R5) | at least 10 ms | 13.0 ms | 13.0 ms | gm_op, ss_hot |
+| gm_delay | at most 0.2 deg | 0.186 deg | 0.196 deg | gm_op, ff_hot |
+| gm_tau_low_supply (L3) | at least 10 ms | 5.70 ms, missed | 5.68 ms, missed | gm_op, ff_hot at 1.62 V |
+| gm_delay_low_supply (L3) | at most 0.2 deg | 0.190 deg | 0.2006 deg, missed | gm_op, ff_hot at 1.62 V |
+| gm_output_capacitance (R1) | at most 20 fF | 59.4 fF, missed | 82.3 fF, missed | gm_op, ss_hot |
+| gm_headroom (R2, R5) | at least 50 mV | 106 mV | 106 mV | gm_op, ff_hot |
+| boost_stability (L2) | at least 45 deg | 57.8 deg | 54.5 deg | boost, ss_cold |
+| comparator_kickback (R7) | at most 0.15 fC | 0.0002 fC | 0.0002 fC | kickback, ss_cold |
+| comparator_offset_3sigma (L1) | within 2 mV | not run | -1.51 to 1.50 mV | comparator_offset, tt, 30 samples |
+| refsel_delay_lo, refsel_delay_hi (R10) | at most 3 ns | not run | 0.54 ns, 0.51 ns | refsel, ss_cold |
+
+The drawn core's own rows are judged by `signoff run signoff/menta_core.toml`
+on the extracted cells: core_gm_tau 11.18 ms (at least 10, ss_hot),
+core_chopper_charge 0.001 fC (at most 0.15, tt) and core_cint_cap 17.83
+to 22.64 pF (17 to 23 pF, ff_hot and the ss corners), with zero DRC errors,
+an LVS match for all three cells and the planted missing contact caught.
 
 The phase of the bench ETF follows s sqrt(pi f / D) with D proportional to
 T^-1.8, so it grows as T^0.9: 60.1, 75.4 and 97.3 degrees at -40, 27 and
@@ -87,8 +99,9 @@ that ideal loop, so the bend is not part of it.
 ![Loop bench at tt](doc/img/loop_tt.png)
 
 The plot shows the integrator over four measured periods and the running
-density over the 128 measured periods of the loop bench at tt, on the
-schematic (`python3 -m menta.plots`, from that run's loop.dat).
+density over the 128 measured periods of the loop bench at tt, with the
+extracted core, from the loop.dat of the CI run above (`python3 -m
+menta.plots`).
 
 ## 3 Set-up
 
@@ -199,4 +212,14 @@ a generated view.
 ## 7 Open Items
 
 Rows not met yet and parts not built yet are listed in signoff/pending with
-their reasons.
+their reasons. The largest open item in the circuit is the capacitance that
+the chopper swaps at the transconductor outputs (60 to 80 fF per node
+extracted, against 20 fF). It leaks the integrator with a time constant near
+1 ms, so the transconductor's own offset (sigma 0.81 mV) moves the reading at
+ss_hot by up to about 1 degree per mV, and the loop with mismatch at ss_hot
+read up to 1.27 degrees against 1.0 on an earlier schematic. A gain-boosted
+PMOS cascode, tried on the schematic only, brings the output capacitance
+under 20 fF and those mismatch errors under 0.2 degree (doc/notes/21
+and 47). The crossed corners are in doc/crossed_corners.md.
+The whole-circuit runs of the extracted core take about 30 minutes each with
+every core busy, so CI takes about 41 minutes rather than 30.

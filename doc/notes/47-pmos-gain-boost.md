@@ -69,10 +69,10 @@ The loop bench was run at ss_hot with the three fixed-seed mismatch samples of l
 |---|---|---|---|
 | nominal | +0.002 | +0.063 | +0.150 |
 | sample 1 | -0.916 | -0.173 | +0.090 |
-| sample 2 | +1.272 | SAMPLE2 | -0.113 |
+| sample 2 | +1.272 | -0.701 | -0.113 |
 | sample 3 | +0.136 | not run | +0.195 |
 
-Attempt 8 meets the row, with 0.195 degree at its worst sample. SPREAD The nominal error rose by 0.09 degree with attempt 8, and the cause was not traced. The readout power at ss_hot rose from 0.258 to 0.270 mW (readout_power, at most 0.4 mW).
+Attempt 8 meets the row, with 0.195 degree at its worst sample. Measured from the nominal run of the same design, samples 1 and 2 move by -0.24 and -0.76 degree on the present schematic and by -0.06 and -0.26 degree with attempt 8, about a third, which fits the longer leak time constant. The present schematic already reads far less than the earlier one on both samples, so only part of the gain over -0.92 and +1.27 belongs to the PMOS boost. The nominal error rose by 0.09 degree with attempt 8, and the cause was not traced. The readout power at ss_hot rose from 0.258 to 0.270 mW (readout_power, at most 0.4 mW).
 
 ## 5 Landing
 
