@@ -37,6 +37,7 @@ build/etf/menta_etf.spice: menta/etf.py | setup
 sizing: setup
 	$(PY) -m menta.sizing tables
 	$(PY) -m menta.sizing write ip/menta_gm.spice ip/menta_bias.spice
+	$(MAKE) gds
 	@status=0; for corner in ss_cold ff_hot; do \
 	  $(SIGNOFF) sim signoff/menta.toml gm_op --corner $$corner --samples 0 || status=1; \
 	done; exit $$status
@@ -61,16 +62,16 @@ views: gds
 # ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
-loop: etf
+loop: etf gds
 	$(SIGNOFF) sim signoff/menta.toml loop --corner $(CORNER) --samples 0
 
-known-answer: etf
+known-answer: etf gds
 	$(SIGNOFF) sim signoff/menta.toml known_answer --corner $(CORNER) --samples 0
 
-leak: setup
+leak: setup gds
 	$(SIGNOFF) sim signoff/menta.toml leak --corner $(CORNER) --samples 0
 
-offset: setup
+offset: setup gds
 	$(SIGNOFF) sim signoff/menta.toml comparator_offset --corner tt --samples 30
 
 # ---------------------------------------------------------------------------

@@ -176,7 +176,7 @@ finding below is closed by the row or run named in its last column.
        3-sigma offset of 16.5 mV, which moved the error by +1.92 and -2.40
        degrees.
      - serious
-     - A static preamplifier (nfet_01v8 pair of 50/4, gain 12 to 15) ahead
+     - A static preamplifier (nfet_01v8 pair of 50/4, gain 8 to 11) ahead
        of a StrongARM with larger latch devices. The offset sigma fell from
        5.5 to 0.45 mV, and the 3-sigma offset now moves the error by +0.21
        and -0.15 degree at ss_hot (doc/notes/35). The swapped capacitance is

@@ -11,12 +11,12 @@
 * turns that threshold into an error, so the offset is set by a large pair
 * ahead of the latch. The tail copies (vdd - vgs) / r_ref, so the drop on the
 * equal load resistors, and with it the gain, follows the supply.
-xpre_ref      pre_ref   vdd       vss       sky130_fd_pr__res_high_po  w=0.35 l=260  $ about 300 kohm, 4 uA at tt
+xpre_ref      pre_ref   vdd       vss       sky130_fd_pr__res_high_po  w=0.35 l=260  $ about 300 kohm, 3.5 uA at tt
 xpre_diode    pre_ref   pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror reference
-xpre_tail     pre_tail  pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twice the reference, 8 uA
+xpre_tail     pre_tail  pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twice the reference, 7 uA at tt
 xpre_p        pre_n     inp       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ 200 um2 for about 0.4 mV offset sigma, weak inversion for gain
 xpre_n        pre_p     inn       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ matched to pre_p
-xpre_load_p   pre_p     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ about 150 kohm, 0.6 V drop and gain near 15 at tt
+xpre_load_p   pre_p     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ about 150 kohm, 0.53 V drop and a gain of 11 at tt
 xpre_load_n   pre_n     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ matched to pre_load_p
 
 * ---------------------------------------------------------------------------

@@ -4,7 +4,7 @@ The loop holds the integrator at the comparator threshold at every strobe, so ev
 
 The offset bench (benches/comparator_offset.sp, bisection from either held bit, 30 fixed-seed samples at tt) read a sigma of 5.5 mV on the StrongARM with its 6/0.5 lvt pair, so its 3-sigma offset was about 16.5 mV. Note 27 had taken 2 to 3 mV from five samples.
 
-The comparator now has a static preamplifier ahead of the StrongARM: an nfet_01v8 pair of 50/4 on a mirrored tail of 8 uA, with 150 kohm res_high_po loads. The tail copies (vdd - vgs) / r_ref, so the load drop and with it the gain (about 12 to 15) follow the supply and the resistor corner cancels. The lvt pair of the first attempt had about 1.4 times the threshold mismatch of the regular device at the same area. The StrongARM pair moved to nfet_01v8 8/1 and the latch devices to 2/0.3, because behind a gain near 5 the latch mismatch still set half of the offset. The preamplifier costs about 15 uW, and the kickback onto the plates fell from 0.034 fC to under 0.001 fC at every locked and crossed corner (bench kickback).
+The comparator now has a static preamplifier ahead of the StrongARM: an nfet_01v8 pair of 50/4 on a mirrored tail of 7 uA at tt, with 150 kohm res_high_po loads. The tail copies (vdd - vgs) / r_ref, so the load drop and with it the gain (7.9 to 11.1 over the four locked corners, from a DC sweep of the schematic) follow the supply and the resistor corner cancels. The lvt pair of the first attempt had about 1.4 times the threshold mismatch of the regular device at the same area. The StrongARM pair moved to nfet_01v8 8/1 and the latch devices to 2/0.3, because behind a gain near 5 the latch mismatch still set half of the offset. The preamplifier costs about 15 uW, and the kickback onto the plates fell from 0.034 fC to under 0.001 fC at every locked and crossed corner (bench kickback).
 
 The table below gives the sigma of each attempt from the offset bench, on the schematic.
 
