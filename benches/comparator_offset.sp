@@ -43,27 +43,12 @@ set supply = $&supply
 * ---------------------------------------------------------------------------
 * Eight halvings of +-12.5 mV leave 98 uV. The offset is the mean of the two
 * thresholds, which removes the latch's memory of the old bit.
-set thresholds = ( )
-foreach held 0 $supply
-  set low  = -12.5m
-  set high = 12.5m
-  repeat 8
-    let trial = ($low + $high)/2
-    set trial = $&trial
-    alterparam vin = $trial
-    alterparam qinit = $held
-    reset
-    tran 0.1n 32n 0 20p
-    meas tran q_trial find v(q) at=30n
-    if q_trial gt $mid
-      set high = $trial
-    else
-      set low = $trial
-    end
-  end
-  let threshold = ($low + $high)/2
-  set thresholds = ( $thresholds $&threshold )
-end
+set search_range    = 12.5m
+set search_halvings = 8
+set search_stop     = 32n
+set search_read     = 30n
+set search_step     = 20p
+.include threshold_search.spice
 let offset = ($thresholds[1] + $thresholds[2])/2
 set offset = $&offset
 if abs($offset) gt 12m

@@ -59,27 +59,12 @@ set supply = $&supply
 * ---------------------------------------------------------------------------
 * Offset by bisection between -50 mV and +50 mV, from either held bit
 * ---------------------------------------------------------------------------
-set thresholds = ( )
-foreach held 0 $supply
-  set low  = -50m
-  set high = 50m
-  repeat 14
-    let trial = ($low + $high)/2
-    set trial = $&trial
-    alterparam vin = $trial
-    alterparam qinit = $held
-    reset
-    tran 0.1n 50n 0 10p
-    meas tran q_trial find v(q) at=45n
-    if q_trial gt $mid
-      set high = $trial
-    else
-      set low = $trial
-    end
-  end
-  let threshold = ($low + $high)/2
-  set thresholds = ( $thresholds $&threshold )
-end
+set search_range    = 50m
+set search_halvings = 14
+set search_stop     = 50n
+set search_read     = 45n
+set search_step     = 10p
+.include threshold_search.spice
 let offset     = ($thresholds[1] + $thresholds[2])/2
 let hysteresis = abs($thresholds[1] - $thresholds[2])
 set offset     = $&offset
