@@ -4,7 +4,7 @@
 * 32 warm-up and 128 measured periods; the record ends after the falling
 * edge of the last measured strobe.
 
-.options method=gear reltol=1e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-16
+.options method=gear trtol=14 reltol=2e-3 abstol=1e-12 vntol=1e-7 chgtol=1e-16
 .save v(drive) v(strobe) v(bit) v(xdut.intp) v(xdut.intn) v(emf) v(xdut.vcmo)
 + v(vdd) v(vext) v(heat) i(vext)
 

@@ -38,8 +38,8 @@ xsink_cmfb_n  fold_n  vcmfb  vss  vss  sky130_fd_pr__nfet_01v8  w=25.59 l=8 nf=3
 * ---------------------------------------------------------------------------
 * NMOS cascodes and their boost amplifiers
 * ---------------------------------------------------------------------------
-xcascode_n_p        outp         ngate_p      fold_p       vss  sky130_fd_pr__nfet_01v8      w=11.28 l=2 nf=1 ad=3.2712 as=3.2712 pd=23.14 ps=23.14  $ gm/ID 15.11 at 10 uA, l of 2 keeps the boost output and the output node small
-xcascode_n_n        outn         ngate_n      fold_n       vss  sky130_fd_pr__nfet_01v8      w=11.28 l=2 nf=1 ad=3.2712 as=3.2712 pd=23.14 ps=23.14  $ gm/ID 15.11 at 10 uA, l of 2 keeps the boost output and the output node small
+xcascode_n_p        outp         ngate_p      fold_p       vss  sky130_fd_pr__nfet_01v8      w=6.39 l=1 nf=1 ad=1.8531 as=1.8531 pd=13.36 ps=13.36  $ gm/ID 15.11 at 10 uA, l of 1 keeps the gate small, which lowers the output capacitance and the lag
+xcascode_n_n        outn         ngate_n      fold_n       vss  sky130_fd_pr__nfet_01v8      w=6.39 l=1 nf=1 ad=1.8531 as=1.8531 pd=13.36 ps=13.36  $ gm/ID 15.11 at 10 uA, l of 1 keeps the gate small, which lowers the output capacitance and the lag
 xboost_n_p          boost_mid_p  fold_p       vss          vss  sky130_fd_pr__nfet_01v8_lvt  w=31.88 l=2 nf=2 ad=4.4632 as=4.4632 pd=32.44 ps=32.44  $ gm/ID 22.74 at 3 uA, lvt puts the folding node 0.35 to 0.5 V, l of 2 cuts its gate load on the folding node by four
 xboost_n_n          boost_mid_n  fold_n       vss          vss  sky130_fd_pr__nfet_01v8_lvt  w=31.88 l=2 nf=2 ad=4.4632 as=4.4632 pd=32.44 ps=32.44  $ gm/ID 22.74 at 3 uA, lvt puts the folding node 0.35 to 0.5 V, l of 2 cuts its gate load on the folding node by four
 xboost_cascode_n_p  ngate_p      vbnc         boost_mid_p  vss  sky130_fd_pr__nfet_01v8_lvt  w=3.88 l=2 nf=1 ad=1.1252 as=1.1252 pd=8.34 ps=8.34  $ gm/ID 15 at 3 uA, lvt leaves the boost device 0.3 V at ss_cold, small so that its source pole stays far above the boost loop
@@ -56,11 +56,31 @@ xboost_zero_n  ngate_n  comp_n  vss  sky130_fd_pr__res_high_po  w=0.35 l=20  $ a
 xboost_comp_n  vss  comp_n  vss  vss  sky130_fd_pr__nfet_01v8  w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.2 pF MOS capacitor, boost loop stability against phase lag
 
 * ---------------------------------------------------------------------------
-* PMOS loads and cascodes
+* PMOS loads, cascodes and their boost amplifiers
 * ---------------------------------------------------------------------------
-xload_p       load_p  vbp   vdd     vdd  sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
-xload_n       load_n  vbp   vdd     vdd  sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
-xcascode_p_p  outp    vbpc  load_p  vdd  sky130_fd_pr__pfet_01v8_lvt  w=89.76 l=6 nf=4 ad=12.5664 as=12.5664 pd=90.88 ps=90.88  $ gm/ID 10 at 10 uA, lvt for headroom, l of 6 trades output resistance for drain capacitance
-xcascode_p_n  outn    vbpc  load_n  vdd  sky130_fd_pr__pfet_01v8_lvt  w=89.76 l=6 nf=4 ad=12.5664 as=12.5664 pd=90.88 ps=90.88  $ gm/ID 10 at 10 uA, lvt for headroom, l of 6 trades output resistance for drain capacitance
+* Each boost amplifier holds its load's drain at the VSG of the boost device
+* less the VGS of an nfet follower. Both thresholds move together over the
+* corners, so that drain voltage spreads less than a single boost device's
+* VSG would (note 12). Each cascode well is tied to its own load node,
+* because with the well on vdd the body effect at ss_cold pulled the cascode
+* gate down until the boost sink left saturation.
+xload_p          load_p   vbp      vdd      vdd     sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
+xload_n          load_n   vbp      vdd      vdd     sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
+xcascode_p_p     outp     pgate_p  load_p   load_p  sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one short finger keeps the output junction at 1.7 um2, the boost restores the output resistance
+xcascode_p_n     outn     pgate_n  load_n   load_n  sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one short finger keeps the output junction at 1.7 um2, the boost restores the output resistance
+xshift_p         vdd      load_p   shift_p  vss     sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, its VGS tracks the boost VSG over the corners
+xshift_n         vdd      load_n   shift_n  vss     sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, its VGS tracks the boost VSG over the corners
+xshift_sink_p    shift_p  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=1.706 l=8 nf=1 ad=0.4947 as=0.4947 pd=3.992 ps=3.992  $ 1 uA, a fifth of a vbn unit
+xshift_sink_n    shift_n  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=1.706 l=8 nf=1 ad=0.4947 as=0.4947 pd=3.992 ps=3.992  $ 1 uA, a fifth of a vbn unit
+xboost_p_p       pgate_p  shift_p  vdd      vdd     sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.8 as=2.8 pd=20.56 ps=20.56  $ 3 uA, 20 um lowers its VSG and so the load's VSD, two fingers share the drain
+xboost_p_n       pgate_n  shift_n  vdd      vdd     sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.8 as=2.8 pd=20.56 ps=20.56  $ 3 uA, 20 um lowers its VSG and so the load's VSD, two fingers share the drain
+xboost_load_p_p  pgate_p  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=5.118 l=8 nf=1 ad=1.4842 as=1.4842 pd=10.816 ps=10.816  $ 3 uA, three fifths of a vbn unit in one finger, because a 1.706 um finger lies outside the model bin of 5.118 um
+xboost_load_p_n  pgate_n  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=5.118 l=8 nf=1 ad=1.4842 as=1.4842 pd=10.816 ps=10.816  $ 3 uA, three fifths of a vbn unit in one finger, because a 1.706 um finger lies outside the model bin of 5.118 um
+* With 5 x 5 um capacitors the PMOS boost loops rang at ff_hot (9 degrees of
+* equivalent margin). The capacitors are pfets in the supply well.
+xboost_zero_pp   pgate_p  pcomp_p  vss              sky130_fd_pr__res_high_po    w=0.35 l=20  $ about 21 kohm, a zero near the boost loop crossover for phase margin
+xboost_comp_pp   vdd      pcomp_p  vdd      vdd     sky130_fd_pr__pfet_01v8      w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.8 pF MOS capacitor, boost loop stability
+xboost_zero_pn   pgate_n  pcomp_n  vss              sky130_fd_pr__res_high_po    w=0.35 l=20  $ about 21 kohm, a zero near the boost loop crossover for phase margin
+xboost_comp_pn   vdd      pcomp_n  vdd      vdd     sky130_fd_pr__pfet_01v8      w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ about 0.8 pF MOS capacitor, boost loop stability
 
 .ends menta_gm

@@ -5,7 +5,8 @@
 # finger row has its source/drain nets on met2 tracks across the diffusion
 # and its gate nets on met2 tracks above the gate contacts. Nets pass from
 # row to row on vertical met3 trunks: shared nets near the centre line, the
-# nets of one half further out, the outputs straight above their cascodes.
+# nets of one half further out. Each output is one met2 track between the
+# facing drains of its two cascodes.
 
 import re
 import sys
@@ -30,15 +31,21 @@ TRACK = 0.4             # met2 track width
 TRACK_PITCH = 0.8
 TRUNK = 0.4             # met3 trunk width
 TRUNK_PITCH = 1.0
+TRUNK_MIN = 1.0         # shortest trunk, above the met3 minimum area
 STRAP_HALF = 0.5        # short source/drain strap about its via
 GATE_TRACK_START = 0.6  # gate contact to the first gate track
 STRIP_GAP = 0.5         # last track to a tap strip
 STRIP_TO_ROW = 0.75     # tap strip to the next diffusion
 ROW_GAP = STRIP_GAP + sky130.TAP_WIDTH + STRIP_TO_ROW
-SIDE_START = 13.0       # centre line to the rows of one half
+SIDE_START = 14.5       # centre line to the rows of one half
 RING_MARGIN = 1.5       # drawn rows to the inner edge of a tap ring
 PAIR_MARGIN = 1.0       # keeps the centre of the pair within 15 um of a tap
 REGION_GAP = 2.5        # between tap rings
+NARROW_PITCH = 0.6      # met2 tracks across a diffusion too narrow for two
+RES_GAP = 3.0           # between the poly of two resistors in a line
+ISLAND_SPACE = 0.7      # NMOS cascode diffusion to the tap of a cascode well
+ISLAND_MARGIN = 0.6     # PMOS cascode row to its well tap
+ISLAND_LIFT = 1.6       # PMOS cascode row above its NMOS cascode row
 
 # poly resistor, with two layers that sky130.py does not hold
 POLY_RES_ID = (66, 13)
@@ -55,7 +62,8 @@ RES_CLEAR = 1.0         # rpm to anything else
 # trunk columns, by net
 SHARED = ["vss", "vdd", "vbp", "vbpc", "tail", "tail_source", "vbnc", "vbn",
           "vcmfb", "inp", "inn"]
-HALF = ["fold", "ngate", "boost_mid", "comp", "load"]
+HALF = ["fold", "ngate", "boost_mid", "comp", "load", "pgate", "pcomp",
+        "shift"]
 
 
 # ---------------------------------------------------------------------------
@@ -126,7 +134,8 @@ class Layout:
                              f"netlist {drain}/{g}/{source}")
 
     def row(self, model, w, l, fingers, strips, x, y, mirror=False,
-            track_order=None, tracks_at="middle", short_straps=True):
+            track_order=None, tracks_at="middle", short_straps=True,
+            pitch=TRACK_PITCH):
         """One finger row; fingers are device names, strips their nets.
 
         A dummy finger must sit between two strips of one net, and its gate
@@ -165,15 +174,15 @@ class Layout:
         middle = (y0 + y1) / 2
         count = len(nets)
         strip_track = [None] * len(strips)
-        if count * TRACK_PITCH > y1 - y0 - 0.2:
+        if count * pitch > y1 - y0 - 0.2:
             raise SystemExit(f"{fingers[0]}: {count} tracks do not fit in w={w}")
         for i, net in enumerate(nets):
             if tracks_at == "bottom":
-                ty = snap(y0 + 0.5 + i * TRACK_PITCH)
+                ty = snap(y0 + 0.5 + i * pitch)
             elif tracks_at == "top":
-                ty = snap(y1 - 0.5 - i * TRACK_PITCH)
+                ty = snap(y1 - 0.5 - i * pitch)
             else:
-                ty = snap(middle + (i - (count - 1) / 2) * TRACK_PITCH)
+                ty = snap(middle + (i - (count - 1) / 2) * pitch)
             xs = [(a + b) / 2 for (a, b), n in zip(shape["sd"], strips)
                   if n == net]
             for sx in xs:
@@ -255,8 +264,10 @@ class Layout:
     def trunks(self):
         for net, ys in self.trunk_y.items():
             x = self.trunk_x[net]
-            box(self.cell, "met3", x - TRUNK / 2, min(ys) - 0.3,
-                x + TRUNK / 2, max(ys) + 0.3)
+            lo, hi = min(ys) - 0.3, max(ys) + 0.3
+            grow = max(0.0, TRUNK_MIN - (hi - lo)) / 2
+            box(self.cell, "met3", x - TRUNK / 2, snap(lo - grow),
+                x + TRUNK / 2, snap(hi + grow, up=True))
 
     def ring_tie(self, ring, net):
         """Ties the top and bottom met1 of a tap ring to a trunk."""
@@ -343,7 +354,8 @@ def draw(devices):
         return net[:-2] + "_n" if net.endswith("_p") else net
 
     def side_rows(name_p, name_n, strips_p, y, x_start=SIDE_START,
-                  fingers_p=None, track_order=None, tracks_at="middle"):
+                  fingers_p=None, track_order=None, tracks_at="middle",
+                  pitch=TRACK_PITCH):
         """A row of the p half and its mirror image in the n half."""
         model, w, l, nf = size(name_p)
         fingers = fingers_p or [name_p] * nf
@@ -352,10 +364,15 @@ def draw(devices):
         order_n = [to_n(s) for s in track_order] if track_order else None
         fingers_n = [name_n if f == name_p else f for f in fingers]
         left = lay.row(model, w, l, fingers, strips_p, -x_start - width, y, track_order=track_order,
-                       tracks_at=tracks_at)
+                       tracks_at=tracks_at, pitch=pitch)
         right = lay.row(model, w, l, fingers_n, strips_n, x_start, y,
-                        mirror=True, track_order=order_n, tracks_at=tracks_at)
+                        mirror=True, track_order=order_n, tracks_at=tracks_at,
+                        pitch=pitch)
         return left, right
+
+    def outside(rows, gap=2.0):
+        """x_start of a row drawn beyond a pair of side rows."""
+        return snap(rows[1]["diff"][2] + gap, up=True)
 
     nmos_strips, pmos_strips = [], []
 
@@ -398,6 +415,26 @@ def draw(devices):
         strips = [outer, outer] + [inner if k % 2 == 0 else outer for k in range(nf)] + [outer]
         return centre_row(name, fingers, strips, y)
 
+    def zero_resistors(name_p, nets_p, y, x_start=SIDE_START, lift=0.0):
+        """Resistors of both halves, outer head on the first net.
+
+        Returns the rpm markers and the top of the upper track.
+        """
+        length = devices[name_p][2]["l"]
+        span = 2 * RES_HEAD + length
+        heads_p, rpm_p = resistor(cell, -x_start - span, y, length)
+        heads_n, rpm_n = resistor(cell, x_start, y, length)
+        ty = snap(rpm_p[3] + 0.6 + lift)
+        for heads, nets in ((heads_p, nets_p),
+                            (heads_n[::-1], [to_n(n) for n in nets_p])):
+            for head, net, offset in zip(heads, nets, (0.0, TRACK_PITCH)):
+                hx = snap((head[0] + head[2]) / 2)
+                box(cell, "met1", hx - 0.145, head[1], hx + 0.145,
+                    ty + offset + 0.165)
+                via1(cell, hx, ty + offset)
+                lay.track(net, [hx], ty + offset)
+        return [rpm_p, rpm_n], ty + TRACK_PITCH
+
     # ---- input pair in its own well, at the bottom
     # ABBA units of two fingers sharing a drain, sources on the tail
     y = 0.0
@@ -434,23 +471,29 @@ def draw(devices):
     sinks = centre_row("sink_p", fingers, strips, y)
     y = after(sinks["top"], nmos_strips)
 
+    # PMOS boost sinks, the 3 uA sink inside and the 1 uA follower sink beyond
+    bsink = side_rows("boost_load_p_p", "boost_load_p_n", ["pgate_p", "vss"],
+                      y, track_order=["vss", "pgate_p"], tracks_at="top")
+    ssink = side_rows("shift_sink_p", "shift_sink_n", ["shift_p", "vss"], y,
+                      x_start=outside(bsink), pitch=NARROW_PITCH)
+    y = after(max(r["top"] for r in bsink + ssink), nmos_strips)
+
+    # followers of the load nodes
+    follower = side_rows("shift_p", "shift_n", ["vdd", "shift_p"], y)
+    y = after(max(r["top"] for r in follower), nmos_strips)
+
     # boost compensation capacitors and zero resistors
     caps = side_rows("boost_comp_p", "boost_comp_n", ["vss", "vss"], y)
-    res_length = devices["boost_zero_p"][2]["l"]
-    res_y = snap(after(max(c["top"] for c in caps), nmos_strips) + RES_CLEAR)
-    heads_p, rpm_p = resistor(cell, -SIDE_START - 2 * RES_HEAD - res_length,
-                              res_y, res_length)
-    heads_n, rpm_n = resistor(cell, SIDE_START, res_y, res_length)
-    ty = snap(rpm_p[3] + 0.6)
-    for heads, side in ((heads_p, "p"), (heads_n, "n")):
-        outer, inner = (heads[0], heads[1]) if side == "p" else (heads[1], heads[0])
-        for head, net, offset in ((outer, f"ngate_{side}", 0.0),
-                                  (inner, f"comp_{side}", TRACK_PITCH)):
-            hx = snap((head[0] + head[2]) / 2)
-            box(cell, "met1", hx - 0.145, head[1], hx + 0.145, ty + offset + 0.165)
-            via1(cell, hx, ty + offset)
-            lay.track(net, [hx], ty + offset)
-    y = after(ty + TRACK_PITCH + TRACK / 2, nmos_strips)
+    y = snap(after(max(c["top"] for c in caps), nmos_strips) + RES_CLEAR)
+    rpms, top = zero_resistors("boost_zero_p", ["ngate_p", "comp_p"], y)
+
+    # The PMOS-side resistors lie beyond the NMOS-side ones, and their tracks
+    # run above those of the inner pair.
+    length = devices["boost_zero_p"][2]["l"]
+    rpms_p, top = zero_resistors("boost_zero_pp", ["pgate_p", "pcomp_p"], y,
+                                 x_start=SIDE_START + 2 * RES_HEAD + length + RES_GAP,
+                                 lift=2 * TRACK_PITCH)
+    y = after(top + TRACK / 2, nmos_strips)
 
     # boost cascodes, boost devices and NMOS cascodes
     bcas = side_rows("boost_cascode_n_p", "boost_cascode_n_n",
@@ -460,43 +503,53 @@ def draw(devices):
                       y)
     y = after(max(r["top"] for r in boost), nmos_strips)
 
-    # Each output trunk runs straight up from the NMOS cascode drain to the
-    # inner drain strip of the PMOS cascodes, and both tracks face the gap
-    # between the wells, so that the outputs cross no other row.
-    pcas_model, pcas_w, pcas_l, pcas_nf = size("cascode_p_p")
-    pcas_width = width_of(pcas_l, pcas_nf + 2)
-    bload_l = size("boost_load_n_p")[2]
-    pcas_start = SIDE_START + width_of(bload_l, 1) + 3.0
-    inner = pcas_nf if pcas_nf % 2 == 0 else pcas_nf - 1
-    out_x = snap(pcas_start + pcas_width - sky130.DIFF_END
-                 - inner * (pcas_l + sky130.SD_GAP) + sky130.SD_GAP / 2)
-    lay.trunk_x["outp"] = -snap(out_x)
-    lay.trunk_x["outn"] = snap(out_x)
-    ncas = side_rows("cascode_n_p", "cascode_n_n", ["fold_p", "outp"], y,
-                     x_start=snap(out_x - sky130.DIFF_END / 2),
-                     track_order=["outp", "fold_p"], tracks_at="top")
-    nmos_top = max(r["top"] for r in ncas)
+    # Each PMOS cascode sits in a well of its own, tied to its load node,
+    # just beyond its NMOS cascode. The output is one met2 track between the
+    # facing drain strips. The PMOS row is lifted so that its load and gate
+    # tracks pass above the tracks of the NMOS cascode.
+    ncas_l, ncas_nf = size("cascode_n_p")[2:]
+    pcas_start = snap(SIDE_START + width_of(ncas_l, ncas_nf) + ISLAND_SPACE
+                      + sky130.TAP_WIDTH + ISLAND_MARGIN + sky130.WELL, up=True)
+    out_x = snap(pcas_start + sky130.DIFF_END / 2)
+    lay.trunk_x["outp"] = -out_x
+    lay.trunk_x["outn"] = out_x
+    ncas = side_rows("cascode_n_p", "cascode_n_n", ["outp", "fold_p"], y,
+                     track_order=["fold_p", "outp"], tracks_at="bottom",
+                     pitch=ISLAND_LIFT)
+    pcas = side_rows("cascode_p_p", "cascode_p_n", ["load_p", "outp"],
+                     y + ISLAND_LIFT, x_start=pcas_start,
+                     track_order=["outp", "load_p"], tracks_at="bottom")
+    load_y = snap(y + ISLAND_LIFT + 0.5 + TRACK_PITCH)
+    islands = []
+    for row, net, inner in ((pcas[0], "load_p", 3), (pcas[1], "load_n", 2)):
+        x0, y0, x1, _ = row["bbox"]
+        grow = ISLAND_MARGIN + sky130.TAP_WIDTH
+        ring = tap_ring(cell, x0 - grow, y0 - grow, x1 + grow,
+                        row["top"] + grow, "n")
+        side = ring["met1"][inner]
+        via1(cell, (side[0] + side[2]) / 2, load_y)
+        islands.append(ring["bbox"])
+    nmos_top = max([r["top"] for r in ncas] + [b[3] for b in islands])
 
-    nmos_rows = [sinks] + list(caps) + list(bcas) + list(boost) + list(ncas)
-    ring_nmos = region_ring([r["bbox"] for r in nmos_rows] + [rpm_p, rpm_n],
-                            nmos_bottom - 0.5, nmos_top, "p", "vss", nmos_strips)
+    nmos_rows = [sinks] + list(bsink + ssink + follower + caps + bcas + boost
+                               + ncas)
+    ring_nmos = region_ring([r["bbox"] for r in nmos_rows] + rpms + rpms_p
+                            + islands, nmos_bottom - 0.5, nmos_top, "p", "vss",
+                            nmos_strips)
 
     # ---- PMOS rows in the supply well
     y = ring_nmos["bbox"][3] + REGION_GAP + 0.29 + RING_MARGIN
     pmos_bottom = y
-    fingers = ["dummy"] + ["cascode_p_p"] * pcas_nf + ["dummy"]
-    strips = ["load_p", "load_p"]
-    for k in range(pcas_nf):
-        strips.append("outp" if k % 2 == 0 else "load_p")
-    strips.append("load_p")
-    pcas = side_rows("cascode_p_p", "cascode_p_n", strips, y,
-                     x_start=pcas_start, fingers_p=fingers,
-                     track_order=["outp", "load_p"], tracks_at="bottom")
 
-    # boost loads beside the cascodes, next to the boost amplifiers
+    # boost loads of the NMOS side, the PMOS boost devices beyond them
     bload = side_rows("boost_load_n_p", "boost_load_n_n", ["ngate_p", "vdd"],
                       y)
-    y = after(max(r["top"] for r in pcas + bload), pmos_strips)
+    pboost = side_rows("boost_p_p", "boost_p_n", ["vdd", "pgate_p", "vdd"], y,
+                       x_start=outside(bload), track_order=["vdd", "pgate_p"],
+                       tracks_at="bottom")
+    y = after(max(r["top"] for r in bload + pboost), pmos_strips)
+    pcomp = side_rows("boost_comp_pp", "boost_comp_pn", ["vdd", "vdd"], y)
+    y = after(max(r["top"] for r in pcomp), pmos_strips)
 
     # PMOS loads, ABBA units of two fingers sharing a drain
     if size("load_p")[3] % 2:
@@ -509,7 +562,7 @@ def draw(devices):
     tail = single_row("tail", "vdd", "tail_source", y)
     pmos_top = tail["top"]
 
-    pmos_rows = list(pcas) + list(bload) + [loads, tcas, tail]
+    pmos_rows = list(bload + pboost + pcomp) + [loads, tcas, tail]
     ring_pmos = region_ring([r["bbox"] for r in pmos_rows], pmos_bottom,
                             pmos_top, "n", "vdd", pmos_strips)
 

@@ -67,19 +67,23 @@ The design review adds its own rows, listed below from the same runs.
 | loop_start_steps (R4) | at most 1 step | not run | 0.37 | loop, ss_hot |
 | loop_start_cm (R4) | within 10 mV | not run | 12.2 mV, missed | loop, ff_hot |
 | leak_tau (R1) | at least 10 ms | not run | 1.23 ms, missed | leak, ff_hot |
-| gm_tau (R5) | at least 10 ms | 13.0 ms | 13.0 ms | gm_op, ss_hot |
-| gm_delay | at most 0.2 deg | 0.186 deg | 0.196 deg | gm_op, ff_hot |
-| gm_tau_low_supply (L3) | at least 10 ms | 5.70 ms, missed | 5.68 ms, missed | gm_op, ff_hot at 1.62 V |
-| gm_delay_low_supply (L3) | at most 0.2 deg | 0.190 deg | 0.2006 deg, missed | gm_op, ff_hot at 1.62 V |
-| gm_output_capacitance (R1) | at most 20 fF | 59.4 fF, missed | 82.3 fF, missed | gm_op, ss_hot |
-| gm_headroom (R2, R5) | at least 50 mV | 106 mV | 106 mV | gm_op, ff_hot |
-| boost_stability (L2) | at least 45 deg | 57.8 deg | 54.5 deg | boost, ss_cold |
+| gm_tau (R5) | at least 10 ms | 44.8 ms | 45.3 ms | gm_op, ss_cold |
+| gm_delay | at most 0.2 deg | 0.151 deg | 0.161 deg | gm_op, ff_hot |
+| gm_tau_low_supply (L3) | at least 10 ms | 33.4 ms | 33.1 ms | gm_op, ff_hot at 1.62 V |
+| gm_delay_low_supply (L3) | at most 0.2 deg | 0.154 deg | 0.165 deg | gm_op, ff_hot at 1.62 V |
+| gm_output_capacitance (R1) | at most 20 fF | 12.7 fF | 15.0 fF | gm_op, ss_cold |
+| gm_headroom (R2, R5) | at least 50 mV | 58 mV | 58 mV | gm_op, ff_hot |
+| boost_stability (L2) | at least 45 deg | 63.6 deg | 59.8 deg | boost, ff_hot and ss_cold |
 | comparator_kickback (R7) | at most 0.15 fC | 0.0002 fC | 0.0002 fC | kickback, ss_cold |
 | comparator_offset_3sigma (L1) | within 2 mV | not run | -1.51 to 1.50 mV | comparator_offset, tt, 30 samples |
 | refsel_delay_lo, refsel_delay_hi (R10) | at most 3 ns | not run | 0.54 ns, 0.51 ns | refsel, ss_cold |
 
+The transconductor rows (gm_* and boost_stability) come from the runs of
+doc/notes/48 on the present transconductor, with its gain-boosted PMOS
+cascodes. The whole-circuit rows were run before that change.
+
 The drawn core's own rows are judged by `signoff run signoff/menta_core.toml`
-on the extracted cells: core_gm_tau 11.18 ms (at least 10, ss_hot),
+on the extracted cells: core_gm_tau 45.3 ms (at least 10, ss_cold),
 core_chopper_charge 0.001 fC (at most 0.15, tt) and core_cint_cap 17.83
 to 22.64 pF (17 to 23 pF, ff_hot and the ss corners), with zero DRC errors,
 an LVS match for all three cells and the planted missing contact caught.
@@ -153,7 +157,7 @@ The leaf blocks and their ports are listed below.
 |---|---|---|
 | menta_bias | vdd vss en vbp vbpc vbnc vbn vcmi vcmo | beta-multiplier on res_high_po with start-up, cascode biases, vcmi near 0.4 V, vcmo = vdd/2 |
 | menta_driver | vdd vss en in heat | tapered CMOS inverter chain for the 1.6 kohm heater |
-| menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS cascodes, drawn |
+| menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS and PMOS cascodes, drawn |
 | menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates, the reset switches to vcmo and their inverter, drawn |
 | menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves, drawn |
 | menta_cmfb | vdd vss outp outn vcmo vbn phi1 phi2 rst vcmfb | switched-capacitor common-mode feedback onto part of the folding sinks |
@@ -177,7 +181,7 @@ The matching of each cell is listed below, with its area from that run.
 
 | Cell | Area | Matching |
 |---|---|---|
-| menta_gm | 41339 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks with their CMFB share and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line |
+| menta_gm | 43815 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks with their CMFB share and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node beside its NMOS cascode |
 | menta_chopper | 125 um2 | straight and crossed switch columns mirrored, so that both plates and both transconductor nodes see equal wiring |
 | menta_cint | 29309 um2 | 16 MIM units of 1.25 pF in an ABBA/BAAB common centroid of the two anti-parallel halves, inside a ring of 20 shorted dummy units |
 
@@ -212,14 +216,14 @@ a generated view.
 ## 7 Open Items
 
 Rows not met yet and parts not built yet are listed in signoff/pending with
-their reasons. The largest open item in the circuit is the capacitance that
-the chopper swaps at the transconductor outputs (60 to 80 fF per node
-extracted, against 20 fF). It leaks the integrator with a time constant near
-1 ms, so the transconductor's own offset (sigma 0.81 mV) moves the reading at
-ss_hot by up to about 1 degree per mV, and the loop with mismatch at ss_hot
-read up to 1.27 degrees against 1.0 on an earlier schematic. A gain-boosted
-PMOS cascode, tried on the schematic only, brings the output capacitance
-under 20 fF and those mismatch errors under 0.2 degree (doc/notes/21
-and 47). The crossed corners are in doc/crossed_corners.md.
+their reasons. The largest open item in the circuit is the integrator leak
+(leak_tau). The gain-boosted PMOS cascodes brought the capacitance that the
+chopper swaps at the transconductor outputs from 60 to 80 fF per node down to
+9.8 to 15.0 fF extracted (doc/notes/21, 47 and 48), and the leak time
+constant from 1.23 to 1.63 ms to 3.75 ms at ss_hot, against 10 ms. The rest of the
+leak lies outside the transconductor outputs. Through the leak, the
+transconductor's own offset (sigma 0.81 mV) moves the reading at ss_hot, and
+the loop with mismatch at ss_hot read up to 1.27 degrees against 1.0 on an
+earlier schematic. The crossed corners are in doc/crossed_corners.md.
 The whole-circuit runs of the extracted core take about 30 minutes each with
 every core busy, so CI takes about 41 minutes rather than 30.

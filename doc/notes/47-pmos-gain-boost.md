@@ -83,3 +83,5 @@ On the schematic, attempt 8 brings cout_ff under 20 fF at all four corners (19.1
 - Stabilise the PMOS boost loops on the extracted layout. The step figure of 64.5 degrees at ff_hot needs a loop-gain run broken at the cascode gate, and the boost bench, which reads the NMOS loops alone, must also step the outputs and read the PMOS boost outputs.
 - Run the crossed corners of note 60. The load's source-drain voltage is the difference of a PMOS and an NMOS threshold, which the four corners here move together, and at fs and sf they move apart. The 62 mV at ff_hot leaves 12 mV of room.
 - Run gm_psrr with its ten mismatch samples, because the follower and the boost of each side are new mismatch sources on the load node.
+
+Attempt 8 has since been drawn and is now the design of ip/menta_gm.spice and layout/menta_gm.py (note 48). The NMOS cascodes were shortened to l = 1 on the way, because the first drawing read 22.7 fF at ss_cold. The extracted cell reads cout_ff of 9.8 to 15.0 fF, a lag of 0.161 degree at worst, tau of 45 ms at worst and 58 mV of margin at ff_hot. The boost bench now steps the held outputs and reads the PMOS loops (60.8 degrees at ff_hot, the worst of them), gm_psrr reads 95.7 dB at worst over its ten samples at tt, and leak_tau reads 3.75 ms at ss_hot, still missed.
