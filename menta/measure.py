@@ -18,7 +18,7 @@ class MeasureError(Exception):
 
 COLUMNS = ("time", "drive", "strobe", "bit", "intp", "intn", "emf", "vcmo", "vdd")
 
-WARMUP      = 32          # periods before the first measured strobe
+WARMUP      = 16          # periods before the first measured strobe
 STROBES     = 129         # measured strobes, k = 0..128
 WINDOWS     = STROBES - 1
 MIN_WINDOWS = 10          # of either bit
@@ -311,7 +311,7 @@ class References:
 
 
 def ideal_loop(waves, drive_edges, period):
-    """Strobe voltages V_j (j = 32..160) and bits b_j (j = 32..159) of an ideal
+    """Strobe voltages V_j (j = WARMUP..WARMUP + 128) and bits b_j of an ideal
     loop on the record's EMF, in volt-seconds."""
     references = References(drive_edges, period)
     last = WARMUP + STROBES - 1

@@ -186,7 +186,7 @@ def test_post_shifted_bits_fail(capsys, tmp_path):
 
 def test_post_short_run_fails(capsys, tmp_path, columns):
     path = tmp_path / "loop.dat"
-    loop_record.write(path, columns[columns[:, 0] < 160.5 * loop_record.PERIOD])
+    loop_record.write(path, columns[columns[:, 0] < (loop_record.PERIODS - 0.5) * loop_record.PERIOD])
     code, out, err = run_post(capsys, path)
     assert code == 1 and out == ""
     assert "fewer than 129" in err

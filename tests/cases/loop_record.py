@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
+from menta.measure import STROBES, WARMUP
+
 PERIOD    = 1 / 85e3
-PERIODS   = 161
+PERIODS   = WARMUP + STROBES
 POINTS    = 400            # uniform points per period, edges added
 RAMP      = 1e-9
 VDD       = 1.8

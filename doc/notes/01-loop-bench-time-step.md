@@ -1,3 +1,26 @@
 # 01 Loop bench time step
 
 With reltol = 1e-4 the loop bench took 147,000 time points for its first 12 periods, about 18 s of CPU per period, which puts the whole 161-period record near 50 minutes. Every clock edge and comparator decision forced steps of a few picoseconds, and the tight tolerance kept the step short long after each edge. The bench now runs with reltol = 1e-3, vntol = 0.1 uV, chgtol = 1e-16 and Gear integration, which takes about 1,400 time points per period and 270 to 300 s for the whole record. The integrator charge is resolved to well under a step (0.16 mV of drift per period would cost 0.85 degree), and the known-answer bench checks the remaining simulator error.
+
+## Looser truncation control
+
+The extracted core made every whole-circuit run about 1.5 times slower than the schematic (95 s against 65 s for the first 12 periods at tt, with the same 13,600 accepted time points), because the drawn transconductor is simulated finger by finger. Twelve loaded periods spent 67 percent of their time loading the devices, so the number of Newton iterations sets the run time. The table below gives the first 12 periods at tt on the extracted core with `.options acct`, one option changed at a time.
+
+| Options | Iterations | Accepted points | Rejected points |
+|---|---|---|---|
+| reltol = 1e-3 (before) | 53,960 | 13,644 | 3,793 |
+| maximum step 80 ns | 51,020 | 12,125 | 3,807 |
+| method = trap | 39,486 | 10,608 | 2,446 |
+| trtol = 14 | 39,140 | 10,041 | 2,346 |
+| reltol = 2e-3 | 38,639 | 10,031 | 2,349 |
+| trtol = 14 and reltol = 2e-3 | 26,516 | 7,666 | 1,119 |
+
+The clock edges take most of the points (60 to 140 per edge, against 4 per 5 degrees between them), so a longer maximum step does little. The bench now runs with trtol = 14 and reltol = 2e-3. Whole runs of the extracted core before the PMOS gain boost, with the old and the new options, gave the figures below.
+
+| Run | Old options | New options |
+|---|---|---|
+| loop, tt, error_deg | 0.3106 | 0.3379 |
+| loop, ss_hot, signed_error_deg | 0.0389 | 0.0586 |
+| known_answer, tt, density | 0.4549 | 0.4549 |
+
+The reading moves by 0.02 to 0.03 degree, which is small against the 1.2 and 2.0 degree rows and against the spread over corners, and the known-answer density is unchanged to four places.
