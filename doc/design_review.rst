@@ -36,14 +36,18 @@ drawn. Those of section 3 name their run and netlist.
        are high. Cr at most 150 fF, at most 20 fF per chopper node on the
        transconductor side.
      - Rows leak_tau (bench leak, tau at least 10 ms, every corner) and
-       gm_output_capacitance, both open. Each swap takes C_node Vd, so the
-       swap alone limits tau to T C / (2 C_node), 5.9 ms at 20 fF; the
-       refresh capacitors (25 fF) add T 2C / Cr = 19 ms. The bench reads
-       about 1 ms with 68 to 86 fF per node. The loop rerun with 1 mV more DC
-       in the EMF (scratch deck at ss_hot and ff_hot) did not finish within
-       its time-out on the extracted core, so it has no figure yet. The
-       mismatch runs of L1 (about 1 degree per mV of transconductor offset
-       at ss_hot) put it far over the 0.1 degree that R1 allows.
+       gm_output_capacitance. Each swap takes C_node Vd, so the swap alone
+       limits tau to T C / (2 C_node), 5.9 ms at 20 fF; the refresh
+       capacitors (25 fF) add T 2C / Cr = 19 ms. With the gain-boosted PMOS
+       cascodes the outputs carry 9.8 to 15.0 fF and gm_output_capacitance
+       is met, but the leak bench reads 3.4 to 4.0 ms, so leak_tau stays
+       open (doc/notes/48). The loop rerun with 1 mV more DC in the EMF, a
+       scratch copy of the loop bench run once on the extracted core of
+       commit d91fb65, moved the signed error from +0.153 to +0.071 degree
+       at ss_hot (-0.082) and from +0.159 to +0.031 degree at ff_hot
+       (-0.128), against 0.1 allowed. Before the PMOS gain boost the same
+       rerun moved it by -0.80 and -0.51 degree. The ff_hot case stays open
+       in signoff/pending, with leak_tau.
    * - R2
      - A pfet_01v8 input pair at vcmi = 0.5 V leaves the tail source in
        triode at ss_cold, and the supply rejection falls to about 50 dB.
