@@ -65,7 +65,10 @@ let loop_db = db(loop)
 let loop_phase = 180/pi*cph(loop)
 meas ac ugf when loop_db=0
 meas ac phase_at_ugf find loop_phase at=ugf
+* cph() starts from the phase at 10 Hz and can run a full turn off, so the
+* margin is folded into -180 to 180 degrees.
 let pm = 180 + phase_at_ugf
+let pm = pm - 360*floor((pm + 180)/360)
 let above = 2*ugf
 meas ac peak_db max loop_db from=$&above to=1g
 let dc_gain = loop_db[0]

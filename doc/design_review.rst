@@ -70,7 +70,8 @@ drawn. Those of section 3 name their run and netlist.
      - rst ties both plates to vcmo and precharges the CMFB sense capacitors.
        The bench releases it at the second strobe.
      - Rows loop_start_steps and loop_start_cm (bench loop, every corner).
-       The common mode is 11.3 mV off at ff_hot, so loop_start_cm is open.
+       The common mode is 11.5 mV off at ff_hot on the extracted core, so
+       loop_start_cm is open.
    * - R5
      - Folding sinks at gm/ID 3 are in triode at 0.25 V, and the leak costs
        8.5 degrees at ss_cold.
@@ -186,13 +187,14 @@ finding below is closed by the row or run named in its last column.
        and -0.15 degree at ss_hot (doc/notes/35). The swapped capacitance is
        unchanged and stays open (gm_output_capacitance, leak_tau).
      - Row comparator_offset_3sigma (bench comparator_offset, 30 samples,
-       within 2 mV). The inserted-offset runs are recorded in
-       doc/notes/35. The loop at ss_hot with 3 mismatch samples (at most 1.0
-       degree) read -0.92, +1.27 and +0.14 degrees on the schematic of the
-       first transconductor and bias, because the transconductor's own
-       offset (sigma 0.81 mV) leaks through the same 1 ms leak, and -0.17
-       and -0.70 on samples 1 and 2 of the present schematic (doc/notes/47).
-       It is open in signoff/pending and not yet in CI.
+       within 2 mV; -1.51 to 1.50 mV). The inserted-offset runs are recorded
+       in doc/notes/35. Row loop_error_mismatch_hot (loop at ss_hot with 3
+       samples, at most 1.0 degree) reads -0.15, +0.08 and +0.11 degree on
+       the extracted core with the gain-boosted PMOS cascodes (CI of commit
+       aa38c96). On the schematic of the first transconductor and bias the
+       same samples read -0.92, +1.27 and +0.14 degrees, because the
+       transconductor's own offset (sigma 0.81 mV) leaked through a 1 ms
+       leak (doc/notes/47 and 48).
    * - L2
      - The gain-boost loops had 33.9 to 39.4 degrees of equivalent phase
        margin, and the drawn folding node adds capacitance.
@@ -200,16 +202,20 @@ finding below is closed by the row or run named in its last column.
      - A res_high_po of about 21 kohm in series with each compensation
        capacitor adds a zero near the boost crossover. The lag at 85 kHz is
        unchanged (doc/notes/28).
-     - Row boost_stability, judged on the extracted transconductor: 55.6 to
-       61.6 degrees.
+     - Row boost_stability, judged on the extracted transconductor: 59.8 to
+       63.5 degrees over the NMOS and the PMOS boost loops (doc/notes/48).
    * - L3
      - The crossings that the ranges allow were never run.
      - moderate
      - Each block's shortest bench was run at eleven crossings
-       (doc/crossed_corners.md). The transconductor's output resistance and
-       headroom fail at hot crossings of low supply, fast or slow PMOS and
-       low resistors; what is mended and what stays open is listed there.
-     - make crossed; the open cases stand in signoff/pending.
+       (doc/crossed_corners.md). A weak-inversion bias core and the
+       gain-boosted PMOS cascodes mended the hot crossings of low supply and
+       of the resistor corners. sf_cold, fs_hot and ss_cold_rc_low still
+       miss transconductor rows, because the PMOS boost sets the load's
+       drain voltage as the difference of a PMOS and an NMOS threshold.
+     - make crossed; ff_hot at 1.62 V is kept as the rows
+       gm_tau_low_supply and gm_delay_low_supply, and the three open
+       crossings stand in signoff/pending.
    * - L4
      - The input pair was one 952 um finger in the schematic, so schematic
        and drawing described different devices.
