@@ -51,29 +51,30 @@ xboost_load_n_n     ngate_n      vbp          vdd          vdd  sky130_fd_pr__pf
 * phase lag at 85 kHz. The resistor in series puts a zero near the crossover
 * of the boost loop. Twice its length makes the loop ring at tt and ss_cold.
 xboost_zero_p  ngate_p  comp_p  vss  sky130_fd_pr__res_high_po  w=0.35 l=20  $ about 21 kohm, a zero near the boost loop crossover for phase margin
-xboost_comp_p  vss  comp_p  vss  vss  sky130_fd_pr__nfet_01v8  w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.2 pF MOS capacitor, boost loop stability against phase lag
+xboost_comp_p  vss  comp_p  vss  vss  sky130_fd_pr__nfet_01v8  w=4.5 l=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 0.16 pF MOS capacitor, boost loop stability against phase lag
 xboost_zero_n  ngate_n  comp_n  vss  sky130_fd_pr__res_high_po  w=0.35 l=20  $ about 21 kohm, a zero near the boost loop crossover for phase margin
-xboost_comp_n  vss  comp_n  vss  vss  sky130_fd_pr__nfet_01v8  w=5 l=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ about 0.2 pF MOS capacitor, boost loop stability against phase lag
+xboost_comp_n  vss  comp_n  vss  vss  sky130_fd_pr__nfet_01v8  w=4.5 l=4.5 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58  $ about 0.16 pF MOS capacitor, boost loop stability against phase lag
 
 * ---------------------------------------------------------------------------
 * PMOS loads, cascodes and their boost amplifiers
 * ---------------------------------------------------------------------------
 * Each boost amplifier holds its load's drain at the VSG of the boost device
-* less the VGS of an nfet follower. Both thresholds move together over the
-* corners, so that drain voltage spreads less than a single boost device's
-* VSG would (note 12). Each cascode well is tied to its own load node,
+* less the VGS of an nfet follower. A narrow boost device at high current
+* density keeps that voltage nearly flat over temperature, and the sf and fs
+* corners, which move the two thresholds apart, then still leave the load
+* and the boost sink in saturation. Each cascode well is tied to its own load node,
 * because with the well on vdd the body effect at ss_cold pulled the cascode
 * gate down until the boost sink left saturation.
 xload_p          load_p   vbp      vdd      vdd     sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
 xload_n          load_n   vbp      vdd      vdd     sky130_fd_pr__pfet_01v8      w=62.08 l=16 nf=4 ad=8.6912 as=8.6912 pd=63.2 ps=63.2  $ gm/ID 6.92 at 10 uA, L of 16 for output resistance
-xcascode_p_p     outp     pgate_p  load_p   load_p  sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one short finger keeps the output junction at 1.7 um2, the boost restores the output resistance
-xcascode_p_n     outn     pgate_n  load_n   load_n  sky130_fd_pr__pfet_01v8_lvt  w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ one short finger keeps the output junction at 1.7 um2, the boost restores the output resistance
-xshift_p         vdd      load_p   shift_p  vss     sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, its VGS tracks the boost VSG over the corners
-xshift_n         vdd      load_n   shift_n  vss     sky130_fd_pr__nfet_01v8_lvt  w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, its VGS tracks the boost VSG over the corners
+xcascode_p_p     outp     pgate_p  load_p   load_p  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one short finger keeps the output junction at 2.9 um2, 10 um keeps the boost sink in saturation at sf_cold
+xcascode_p_n     outn     pgate_n  load_n   load_n  sky130_fd_pr__pfet_01v8_lvt  w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ one short finger keeps the output junction at 2.9 um2, 10 um keeps the boost sink in saturation at sf_cold
+xshift_p         vdd      load_p   shift_p  vss     sky130_fd_pr__nfet_01v8      w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, regular Vt takes 0.14 V off the load's VSD
+xshift_n         vdd      load_n   shift_n  vss     sky130_fd_pr__nfet_01v8      w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA follower, regular Vt takes 0.14 V off the load's VSD
 xshift_sink_p    shift_p  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=1.706 l=8 nf=1 ad=0.4947 as=0.4947 pd=3.992 ps=3.992  $ 1 uA, a fifth of a vbn unit
 xshift_sink_n    shift_n  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=1.706 l=8 nf=1 ad=0.4947 as=0.4947 pd=3.992 ps=3.992  $ 1 uA, a fifth of a vbn unit
-xboost_p_p       pgate_p  shift_p  vdd      vdd     sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.8 as=2.8 pd=20.56 ps=20.56  $ 3 uA, 20 um lowers its VSG and so the load's VSD, two fingers share the drain
-xboost_p_n       pgate_n  shift_n  vdd      vdd     sky130_fd_pr__pfet_01v8      w=20 l=2 nf=2 ad=2.8 as=2.8 pd=20.56 ps=20.56  $ 3 uA, 20 um lowers its VSG and so the load's VSD, two fingers share the drain
+xboost_p_p       pgate_p  shift_p  vdd      vdd     sky130_fd_pr__pfet_01v8      w=5 l=2.5 nf=2 ad=0.7 as=0.7 pd=5.56 ps=5.56  $ 3 uA, a narrow device flattens the load's VSD over temperature, two fingers share the drain
+xboost_p_n       pgate_n  shift_n  vdd      vdd     sky130_fd_pr__pfet_01v8      w=5 l=2.5 nf=2 ad=0.7 as=0.7 pd=5.56 ps=5.56  $ 3 uA, a narrow device flattens the load's VSD over temperature, two fingers share the drain
 xboost_load_p_p  pgate_p  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=5.118 l=8 nf=1 ad=1.4842 as=1.4842 pd=10.816 ps=10.816  $ 3 uA, three fifths of a vbn unit in one finger, because a 1.706 um finger lies outside the model bin of 5.118 um
 xboost_load_p_n  pgate_n  vbn      vss      vss     sky130_fd_pr__nfet_01v8      w=5.118 l=8 nf=1 ad=1.4842 as=1.4842 pd=10.816 ps=10.816  $ 3 uA, three fifths of a vbn unit in one finger, because a 1.706 um finger lies outside the model bin of 5.118 um
 * With 5 x 5 um capacitors the PMOS boost loops rang at ff_hot (9 degrees of
