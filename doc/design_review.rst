@@ -39,8 +39,8 @@ drawn. Those of section 3 name their run and netlist.
        gm_output_capacitance. Each swap takes C_node Vd, so the swap alone
        limits tau to T C / (2 C_node), 5.9 ms at 20 fF; the refresh
        capacitors (25 fF) add T 2C / Cr = 19 ms. With the gain-boosted PMOS
-       cascodes the outputs carry 9.8 to 15.0 fF and gm_output_capacitance
-       is met, but the leak bench reads 3.4 to 4.0 ms, so leak_tau stays
+       cascodes the outputs carry 10.6 to 13.6 fF and gm_output_capacitance
+       is met, but the leak bench reads 3.3 to 3.9 ms, so leak_tau stays
        open (doc/notes/48). The loop rerun with 1 mV more DC in the EMF, a
        scratch copy of the loop bench run once on the extracted core of
        commit d91fb65, moved the signed error from +0.153 to +0.071 degree
@@ -70,7 +70,7 @@ drawn. Those of section 3 name their run and netlist.
      - rst ties both plates to vcmo and precharges the CMFB sense capacitors.
        The bench releases it at the second strobe.
      - Rows loop_start_steps and loop_start_cm (bench loop, every corner).
-       The common mode is 11.5 mV off at ff_hot on the extracted core, so
+       The common mode is 11.9 mV off at ff_hot on the extracted core, so
        loop_start_cm is open.
    * - R5
      - Folding sinks at gm/ID 3 are in triode at 0.25 V, and the leak costs
@@ -189,9 +189,9 @@ finding below is closed by the row or run named in its last column.
      - Row comparator_offset_3sigma (bench comparator_offset, 30 samples,
        within 2 mV; -1.51 to 1.50 mV). The inserted-offset runs are recorded
        in doc/notes/35. Row loop_error_mismatch_hot (loop at ss_hot with 3
-       samples, at most 1.0 degree) reads -0.15, +0.08 and +0.11 degree on
+       samples, at most 1.0 degree) reads +0.12, +0.19 and +0.21 degree on
        the extracted core with the gain-boosted PMOS cascodes (CI of commit
-       aa38c96). On the schematic of the first transconductor and bias the
+       13f9483). On the schematic of the first transconductor and bias the
        same samples read -0.92, +1.27 and +0.14 degrees, because the
        transconductor's own offset (sigma 0.81 mV) leaked through a 1 ms
        leak (doc/notes/47 and 48).
@@ -202,20 +202,21 @@ finding below is closed by the row or run named in its last column.
      - A res_high_po of about 21 kohm in series with each compensation
        capacitor adds a zero near the boost crossover. The lag at 85 kHz is
        unchanged (doc/notes/28).
-     - Row boost_stability, judged on the extracted transconductor: 59.8 to
-       63.5 degrees over the NMOS and the PMOS boost loops (doc/notes/48).
+     - Row boost_stability, judged on the extracted transconductor over the
+       NMOS and the PMOS boost loops: 48.9 to 56.1 degrees, set by the NMOS
+       loops since their capacitors were cut for the lag at fs_hot
+       (doc/notes/48).
    * - L3
      - The crossings that the ranges allow were never run.
      - moderate
      - Each block's shortest bench was run at eleven crossings
        (doc/crossed_corners.md). A weak-inversion bias core and the
        gain-boosted PMOS cascodes mended the hot crossings of low supply and
-       of the resistor corners. sf_cold, fs_hot and ss_cold_rc_low still
-       miss transconductor rows, because the PMOS boost sets the load's
-       drain voltage as the difference of a PMOS and an NMOS threshold.
+       of the resistor corners, and the PMOS boost was then sized so that
+       sf_cold and fs_hot keep the load and the boost sinks in saturation.
+       Every crossing meets every row.
      - make crossed; ff_hot at 1.62 V is kept as the rows
-       gm_tau_low_supply and gm_delay_low_supply, and the three open
-       crossings stand in signoff/pending.
+       gm_tau_low_supply and gm_delay_low_supply.
    * - L4
      - The input pair was one 952 um finger in the schematic, so schematic
        and drawing described different devices.

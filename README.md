@@ -31,7 +31,7 @@ chopper sits directly ahead of the integrating capacitor.
 ## 2 Results
 
 The table below holds the specification's rows as run by
-`signoff run signoff/menta.toml` in a fresh clone of commit aa38c96 through
+`signoff run signoff/menta.toml` in a fresh clone of commit 13f9483 through
 .ci/run, at the four corners of menta.limits.toml: tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 In that run the transconductor, the chopper and the integrating capacitor
@@ -44,49 +44,49 @@ the worst value.
 
 | Row | Limit | Schematic | Extracted | Bench, where |
 |---|---|---|---|---|
-| loop_error_typical | at most 1.2 deg | not run | 0.21 deg | loop, tt |
+| loop_error_typical | at most 1.2 deg | not run | 0.20 deg | loop, tt |
 | loop_error | at most 2.0 deg | not run | 0.27 deg | loop, ss_cold |
-| loop_error_mismatch | at most 2.0 deg | not run | 0.39 deg | loop, tt sample 1 of 3 |
+| loop_error_mismatch | at most 2.0 deg | not run | 0.27 deg | loop, tt sample 3 of 3 |
 | readout_power | at most 0.4 mW | not run | 0.284 mW | loop, tt |
 | gm_noise | at most 15 nV/rtHz | 13.9 nV/rtHz | 13.9 nV/rtHz (.noise estimate) | gm_noise, ss_hot |
-| gm_psrr | at least 75 dB | not run | 86.9 dB | gm_psrr, ss_cold sample 9 of 10 |
-| cmfb_stability | at least 60 deg | 66.3 deg | 78.2 deg (doc/notes/62) | cmfb, ss_cold |
+| gm_psrr | at least 75 dB | not run | 86.1 dB | gm_psrr, ss_cold sample 5 of 10 |
+| cmfb_stability | at least 60 deg | 66.3 deg | 79.0 deg | cmfb, ss_cold |
 | bias_startup | at most 20 us | not run | 0 us | startup, every corner |
 | model_agreement, precise_error, precise_resolution, fast_resolution | | not built | not built | model |
 | decimator_bench, decimator_reset, flow_* | | not built | not built | decimator, flow |
 
-The signed loop error on the extracted core is +0.21, +0.27, +0.16 and
-+0.16 degree at tt, ss_cold, ss_hot and ff_hot, a spread of 0.12 degree,
-inside the stretch goal of 0.2. The cmfb figure at ss_cold was read
-438.2 degrees in that run, a phase wrapped one turn in the bench; the bench
-now folds it, and the 78.2 degrees above come from `signoff sim
-signoff/menta.toml cmfb` after that change.
+The signed loop error on the extracted core is +0.20, +0.27, +0.15 and
++0.15 degree at tt, ss_cold, ss_hot and ff_hot, a spread of 0.12 degree,
+inside the stretch goal of 0.2. The cmfb bench folds its phase margin into
+one turn (doc/notes/62), which an earlier run had read as 438 degrees at
+ss_cold.
 
 The design review adds its own rows, listed below from the same run.
 
 | Row | Limit | Schematic | Extracted | Bench, where |
 |---|---|---|---|---|
 | known_answer_density (R3) | 0.4422 to 0.4578 | not run | 0.4533 | known_answer, tt |
-| loop_error_mismatch_hot (L1) | at most 1.0 deg | not run | 0.15 deg | loop, ss_hot sample 1 of 3 |
+| loop_error_mismatch_hot (L1) | at most 1.0 deg | not run | 0.21 deg | loop, ss_hot sample 3 of 3 |
 | loop_start_steps (R4) | at most 1 step | not run | 0.31 | loop, ss_hot |
-| loop_start_cm (R4) | within 10 mV | not run | 11.5 mV, missed | loop, ff_hot |
-| leak_tau (R1) | at least 10 ms | not run | 3.38 ms, missed | leak, ff_hot |
-| gm_tau (R5) | at least 10 ms | 44.8 ms | 45.3 ms | gm_op, ss_cold |
-| gm_delay | at most 0.2 deg | 0.151 deg | 0.161 deg | gm_op, ff_hot |
-| gm_tau_low_supply (L3) | at least 10 ms | 33.4 ms | 33.1 ms | gm_op, ff_hot at 1.62 V |
-| gm_delay_low_supply (L3) | at most 0.2 deg | 0.154 deg | 0.165 deg | gm_op, ff_hot at 1.62 V |
-| gm_output_capacitance (R1) | at most 20 fF | 12.7 fF | 15.0 fF | gm_op, ss_cold |
-| gm_headroom (R2, R5) | at least 50 mV | 58 mV | 58 mV | gm_op, ff_hot |
-| boost_stability (L2) | at least 45 deg | 63.6 deg | 59.8 deg | boost, ss_cold |
+| loop_start_cm (R4) | within 10 mV | not run | 11.9 mV, missed | loop, ff_hot |
+| leak_tau (R1) | at least 10 ms | not run | 3.31 ms, missed | leak, ff_hot |
+| gm_tau (R5) | at least 10 ms | 45.9 ms | 46.4 ms | gm_op, ss_cold |
+| gm_delay | at most 0.2 deg | 0.144 deg | 0.155 deg | gm_op, ff_hot |
+| gm_tau_low_supply (L3) | at least 10 ms | 33.6 ms | 33.3 ms | gm_op, ff_hot at 1.62 V |
+| gm_delay_low_supply (L3) | at most 0.2 deg | 0.147 deg | 0.157 deg | gm_op, ff_hot at 1.62 V |
+| gm_output_capacitance (R1) | at most 20 fF | 11.4 fF | 13.7 fF | gm_op, ss_hot |
+| gm_headroom (R2, R5) | at least 50 mV | 86 mV | 85 mV | gm_op, ff_hot |
+| boost_stability (L2) | at least 45 deg | 51.6 deg | 48.9 deg | boost, ss_cold |
 | comparator_kickback (R7) | at most 0.15 fC | 0.0002 fC | 0.0002 fC | kickback, ss_cold |
 | comparator_offset_3sigma (L1) | within 2 mV | not run | -1.51 to 1.50 mV | comparator_offset, tt, 30 samples |
 | refsel_delay_lo, refsel_delay_hi (R10) | at most 3 ns | not run | 0.54 ns, 0.51 ns | refsel, ss_cold |
 
-The schematic column of the transconductor rows comes from the runs of
-doc/notes/48.
+The schematic column of the transconductor rows comes from `signoff sim
+signoff/menta.toml gm_op boost gm_noise --schematic` on the present
+transconductor (doc/notes/48, section 6).
 
 The drawn core's own rows are judged by `signoff run signoff/menta_core.toml`
-on the extracted cells: core_gm_tau 45.3 ms (at least 10, ss_cold),
+on the extracted cells: core_gm_tau 46.4 ms (at least 10, ss_cold),
 core_chopper_charge 0.001 fC (at most 0.15, tt) and core_cint_cap 17.83
 to 22.64 pF (17 to 23 pF, ff_hot and the ss corners), with zero DRC errors,
 an LVS match for all three cells and the planted missing contact caught.
@@ -184,7 +184,7 @@ The matching of each cell is listed below, with its area from that run.
 
 | Cell | Area | Matching |
 |---|---|---|
-| menta_gm | 43815 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks with their CMFB share and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node beside its NMOS cascode |
+| menta_gm | 44326 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks with their CMFB share and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node beside its NMOS cascode |
 | menta_chopper | 125 um2 | straight and crossed switch columns mirrored, so that both plates and both transconductor nodes see equal wiring |
 | menta_cint | 29309 um2 | 16 MIM units of 1.25 pF in an ABBA/BAAB common centroid of the two anti-parallel halves, inside a ring of 20 shorted dummy units |
 
@@ -220,18 +220,20 @@ a generated view.
 
 Rows not met yet and parts not built yet are listed in signoff/pending with
 their reasons. The largest open item in the circuit is the integrator leak
-(leak_tau, 3.4 to 4.0 ms against 10 ms). The gain-boosted PMOS cascodes
+(leak_tau, 3.3 to 3.9 ms against 10 ms). The gain-boosted PMOS cascodes
 brought the capacitance that the chopper swaps at the transconductor outputs
-from 60 to 80 fF per node down to 9.8 to 15.0 fF extracted (doc/notes/21, 47
-and 48). What is left comes from the chopper's own nodes and the CMFB
+from 60 to 80 fF per node down to 10.6 to 13.6 fF extracted (doc/notes/21,
+47 and 48). What is left comes from the chopper's own nodes and the CMFB
 refresh capacitors, which together would still hold tau near 8.6 ms with no
 transconductor capacitance at all. The loop with 1 mV more DC in the EMF
 moves the reading by -0.08 degree at ss_hot and -0.13 degree at ff_hot
-(R1 allows 0.1). The crossed corners are in doc/crossed_corners.md; sf_cold,
-fs_hot and ss_cold_rc_low miss transconductor rows.
+(R1 allows 0.1), from a run before the PMOS boost was sized for the
+crossings. The crossed corners are in doc/crossed_corners.md, and every
+crossing meets every row.
 
-CI took 40 minutes (2,420 s) on eight cores in a fresh clone, against the
-30 minutes that the plan aims at. Eleven whole-circuit runs of the extracted
+CI took 40 minutes (2,420 s, commit aa38c96) on eight cores in a fresh
+clone, against the 30 minutes that the plan aims at. The run of commit
+13f9483 took 2,728 s, sharing the cores with another run for its first half. Eleven whole-circuit runs of the extracted
 core (four corners, three mismatch samples at tt, three at ss_hot and the
 known answer) each take about 1,000 to 1,130 s of CPU, so they fill eight
 cores twice (doc/notes/01).

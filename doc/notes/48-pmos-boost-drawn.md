@@ -68,3 +68,34 @@ gm_op and boost were run on the extracted cell at the eleven crossings of doc/cr
 | boost.boost_pm_deg | at least 45 | 51.4 to 68.3 | | 53.4 to 70.4, met |
 
 ff_hot_lv, ss_hot_rc_low and ff_hot_rc_high now meet every row (tau 33.1, 18.2 and 79.3 ms, lag 0.165, 0.148 and 0.172 degree). At sf_cold the PMOS boost loops rail: the boost sinks keep 2.4 mV and the PMOS cascodes 20 mV of margin, and tau, cout_ff and the margin are all missed. At fs_hot the loads keep 44 mV and the PMOS loops read 51.4 degrees, the lowest of all. Both are the spread that note 47 expected, because the load's drain voltage is the VSG of a pfet_01v8 less the VGS of an nfet_01v8_lvt, and the sf and fs corners move those thresholds apart. No fix was tried. At ss_cold_rc_low the bias current is 1.35 times that at ss_cold, and cout_ff reads 20.5 fF.
+
+## 6 Sizing for the Crossings
+
+The PMOS load's drain-source voltage (the boost VSG less the follower VGS) ran on the schematic from 0.33 V at fs_hot to 0.67 V at sf_cold, where the loop railed. Most of that spread was temperature. ss_cold against ss_hot alone moved it by 0.20 V, in the opposite direction to the load's own saturation voltage, and the sf and fs skew added about 0.15 V. A boost device at higher current density has a flatter VSG over temperature, and a regular-Vt follower takes about 0.14 V off the voltage, which re-centres it. The attempts below were run on the schematic through gm_op at the four locked corners and the eleven crossings. The figure given is the smallest gm_op margin (mV) at the corners named.
+
+| Attempt | Change against section 1 | Result |
+|---|---|---|
+| A | boost 5 / 2, one finger | voltage too high, sf_cold -69, sf_hot -60 |
+| B | lvt follower 16 / 2 | sf_cold -55, ss_cold 40 |
+| C | regular-Vt follower | voltage too low, ff_hot -93, fs_hot -89, sf_cold fixed (152) |
+| D | lvt boost device | load voltage near 0 V at every corner |
+| E, F | boost 2 / 2 and 1 / 2, regular-Vt follower | 0.06 V over temperature but too high, sf_hot -74 and -256 |
+| G | boost 5 / 2, one finger, regular-Vt follower | every corner met, 53 at sf_cold with cout_ff 17.6 fF, lag 0.191 degree at fs_hot |
+| G3, G4 | as G with boost 3 / 2 and 4 / 2 | sf_cold 14.5 and 35.8 |
+| G, cascode 8 and 10 um | wider PMOS cascode raises pgate | sf_cold 72 and 87, cout_ff 16.6 and 16.1 fF |
+| P1 | boost 5 / 2 in two fingers | ff_hot 41, fs_hot 40 |
+| Q | boost 5 / 2.5 in two fingers, cascode 10 um | worst 83 (fs_hot, load), cout_ff 15.7 fF at worst |
+
+Boost widths of 3.5 and 4 um in two fingers stopped ngspice with a BSIM parameter check on the 2 um pfet bin. No PMOS change moves the lag, which reads 0.191 degree at fs_hot on the schematic of G and about 0.208 extracted. The NMOS boost capacitors were therefore cut from 5 x 5 to 4.5 x 4.5 um, which lowers the lag at fs_hot by about 0.012 degree and costs about 10 degrees of NMOS boost margin (4 x 4 um would cost more). Attempt Q with those capacitors is kept.
+
+The table below gives the kept design on the extracted cell at tt, ss_cold, ss_hot and ff_hot (`signoff sim signoff/menta.toml gm_op boost`).
+
+| Figure | Limit | Extracted |
+|---|---|---|
+| gm_op.tau_ms | at least 10 | 93.6, 46.4, 51.1, 48.5 |
+| gm_op.phase_deg | at most 0.2 | 0.135, 0.129, 0.150, 0.155 |
+| gm_op.cout_ff | at most 20 | 10.59, 12.53, 13.65, 12.64 |
+| gm_op.vds_margin_min_mv | at least 50 at ss_cold and ff_hot | 254, 143, 154, 85 |
+| boost.boost_pm_deg | at least 45 | 52.9, 48.9, 51.3, 56.1 |
+
+The NMOS loops now set the boost margin, and the PMOS loops read 74.7 to 76.3 degrees. At ff_hot on 1.62 V tau is 33.3 ms and the lag 0.157 degree, and gm_noise is unchanged (12.20 to 13.91 nV/rtHz). The cell is 44326 um2, and `signoff run signoff/menta_core.toml` passes. Every crossing now meets every gm_op and boost row (doc/crossed_corners.md). The thinnest margins are the lag at fs_hot (0.1951 degree), cout_ff at sf_cold (19.14 fF) and the NMOS boost margin at ss_cold_hv (48.4 degrees).
