@@ -231,9 +231,8 @@ moves the reading by -0.08 degree at ss_hot and -0.13 degree at ff_hot
 crossings. The crossed corners are in doc/crossed_corners.md, and every
 crossing meets every row.
 
-CI took 40 minutes (2,420 s, commit aa38c96) on eight cores in a fresh
-clone, against the 30 minutes that the plan aims at. The run of commit
-13f9483 took 2,728 s, sharing the cores with another run for its first half. Eleven whole-circuit runs of the extracted
-core (four corners, three mismatch samples at tt, three at ss_hot and the
-known answer) each take about 1,000 to 1,130 s of CPU, so they fill eight
-cores twice (doc/notes/01).
+CI took 1,804 s on eight cores in a fresh clone of commit 62433c9, 4 s over
+the 30 minutes that the plan aims at, and 2,420 s on commit aa38c96. Eleven
+whole-circuit runs of the extracted core (four corners, three mismatch
+samples at tt, three at ss_hot and the known answer) each take 744 to
+1,130 s of CPU, so they fill eight cores twice (doc/notes/01).
