@@ -56,7 +56,6 @@ tran 0.05n 2.3u 0 0.05n
 * ---------------------------------------------------------------------------
 * NMOS outputs after the input step at 100 ns, PMOS outputs after the
 * output step at 1.2 us, each read for 1 us.
-let overshoot_pct = -1e9
 let settle_ns     = -1e9
 let nmos_pct      = -1e9
 let pmos_pct      = -1e9
@@ -91,9 +90,6 @@ foreach output ngate_p ngate_n pgate_p pgate_n
   if excess lt -1e8
     echo "error: overshoot of boost output $output not measured"
     quit 1
-  end
-  if excess gt overshoot_pct
-    let overshoot_pct = excess
   end
   if pmos
     if excess gt pmos_pct
@@ -155,13 +151,12 @@ end
 * ---------------------------------------------------------------------------
 * Overshoot of a two-pole loop gives zeta and then the phase margin. A step
 * without overshoot is reported as zeta = 1, 76.3 degrees, the bound it
-* proves. boost_pm_deg comes from the worst of the four loops.
-let worst = vector(3)
-let worst[0] = overshoot_pct
-let worst[1] = nmos_pct
-let worst[2] = pmos_pct
+* proves. boost_pm_deg is the lower of the NMOS and PMOS margins.
+let worst = vector(2)
+let worst[0] = nmos_pct
+let worst[1] = pmos_pct
 let index = 0
-foreach loop all nmos pmos
+foreach loop nmos pmos
   let pct   = worst[index]
   let index = index + 1
   if pct gt 0
@@ -171,6 +166,12 @@ foreach loop all nmos pmos
     let zeta = 1
   end
   let pm_$loop = 180/pi*atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2))
+end
+let overshoot_pct = nmos_pct
+let pm_all        = pm_nmos
+if pmos_pct gt nmos_pct
+  let overshoot_pct = pmos_pct
+  let pm_all        = pm_pmos
 end
 
 echo "boost_overshoot_pct = $&overshoot_pct"
