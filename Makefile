@@ -12,7 +12,7 @@ CORNER  ?= tt
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
-        crossed test pytest signoff clean
+        crossed flow test pytest signoff clean
 
 all: setup etf loop
 
@@ -82,6 +82,12 @@ CROSSED := ff_cold_hv,ff_hot_lv,ss_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold
 crossed: etf gds
 	$(SIGNOFF) sim benches/crossed.toml startup gm_op boost cmfb kickback refsel \
 	  chopper_charge --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
+
+# ---------------------------------------------------------------------------
+# Decimator through the stock sky130_fd_sc_hd flow
+# ---------------------------------------------------------------------------
+flow: setup
+	$(PY) -m menta.flow_bench build/flow
 
 # ---------------------------------------------------------------------------
 # Checks
