@@ -59,6 +59,10 @@ meas tran p_end   find v(intp) at=35.295u
 meas tran n_end   find v(intn) at=35.295u
 let charge_fc = abs((p_end - n_end) - (p_start - n_start))/2*20e-12*1e15
 echo "charge_fc = $&charge_fc"
+
+* signed, positive where the plate difference rises
+let inject_fc = ((p_end - n_end) - (p_start - n_start))/2*20e-12*1e15
+echo "inject_fc = $&inject_fc"
 .endc
 
 .end

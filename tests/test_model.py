@@ -1,0 +1,356 @@
+# ---------------------------------------------------------------------------
+# test_model.py      loop model, its files and figures
+# ---------------------------------------------------------------------------
+
+import math
+import shutil
+
+import numpy as np
+import pytest
+
+from cases import loop_record
+from menta import measure, model
+from menta.model import ModelError
+
+needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
+
+GM   = 0.4e-3
+CINT = 20e-12
+
+
+def ideal_parameters(**changes):
+    """Block parameters that make the model an ideal loop."""
+    parameters = {
+        "gm1": GM, "gm3": GM, "gm5": GM, "lag1": 0.0, "lag3": 0.0, "lag5": 0.0,
+        "rout": 1e30, "cint": CINT, "cr": 0.0, "cnode": 0.0, "comparator_offset": 0.0,
+        "kick_zero": 0.0, "kick_one": 0.0, "inject": 0.0, "noise_density": 0.0, "gm_offset": 0.0,
+    }
+    parameters.update(changes)
+    return parameters
+
+
+def sinusoid(phase_deg, amplitude=80e-6, dc=0.0):
+    """One window row of A sin(theta - phase) + dc."""
+    row = np.zeros(2 + 2 * model.HARMONICS)
+    row[0] = dc
+    row[2] = -amplitude * math.sin(math.radians(phase_deg))
+    row[3] = amplitude * math.cos(math.radians(phase_deg))
+    return row
+
+
+def sine_law(phase_deg):
+    return 45 + 67.5 * loop_record.ideal_density(phase_deg)
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    if shutil.which("iverilog") is None:
+        pytest.skip("Icarus is not installed")
+    return model.compile_model(tmp_path_factory.mktemp("vvp"))
+
+
+def convert(binary, folder, parameters, row, conversions=2, seed=1):
+    model.write_emf(folder / "test.emf", row)
+    return model.simulate(binary, folder, "test", parameters, folder / "test.emf", seed=seed,
+                          wanted=conversions)
+
+
+# ---------------------------------------------------------------------------
+# Loop against known answers
+# ---------------------------------------------------------------------------
+
+@needs_icarus
+@pytest.mark.parametrize("phase", [60.0, 75.0, 97.0])
+def test_ideal_loop_reads_sine_law(binary, tmp_path, phase):
+    result = convert(binary, tmp_path, ideal_parameters(), sinusoid(phase))
+    assert result.ideal == pytest.approx(sine_law(phase), abs=0.005)
+    assert result.precise == pytest.approx(result.ideal, abs=1e-9)
+    assert result.error == pytest.approx(0.0, abs=1e-9)
+
+
+@needs_icarus
+def test_gm_lag_adds_to_phase(binary, tmp_path):
+    result = convert(binary, tmp_path, ideal_parameters(lag1=1.0), sinusoid(75.0))
+    slope = (sine_law(75.5) - sine_law(74.5))
+    assert result.error == pytest.approx(slope, rel=0.02)
+
+
+@needs_icarus
+@pytest.mark.parametrize("offset, sign", [(0.5e-3, 1), (-0.5e-3, -1)])
+def test_leak_with_gm_offset_moves_phase(binary, tmp_path, offset, sign):
+    # The chopped offset makes a triangle with a negative mean under ref_lo
+    # and a positive one under ref_hi, so the leak lengthens both steps. At
+    # 75 degrees the density is below one half, and a positive offset reads
+    # higher.
+    plain = convert(binary, tmp_path, ideal_parameters(rout=2e8), sinusoid(75.0))
+    moved = convert(binary, tmp_path, ideal_parameters(rout=2e8, gm_offset=offset), sinusoid(75.0))
+    assert sign * (moved.precise - plain.precise) > 0.01
+
+
+@needs_icarus
+def test_comparator_offset_without_leak_changes_nothing(binary, tmp_path):
+    result = convert(binary, tmp_path, ideal_parameters(comparator_offset=2e-3), sinusoid(75.0))
+    assert abs(result.error) < 0.003
+
+
+@needs_icarus
+def test_noise_per_period(binary, tmp_path):
+    density = 2e-16
+    parameters = ideal_parameters(noise_density=density)
+    model.write_parameters(tmp_path / "noise.params", parameters)
+    model.write_emf(tmp_path / "noise.emf", sinusoid(75.0))
+    model.run_model(binary, tmp_path / "noise.params", tmp_path / "noise.emf", seed=7,
+                    periods=3000, trace=tmp_path / "noise.trace")
+    trace = model.read_trace(tmp_path / "noise.trace", 3000)
+    bits, volts = trace[:-1, 1].astype(int), trace[:, 2]
+    steps = np.diff(volts)
+    clean = {bit: steps[bits == bit].mean() for bit in (0, 1)}
+    noise = steps - np.where(bits == 1, clean[1], clean[0])
+    expected = GM * math.sqrt(density * model.PERIOD / 2) / CINT
+    assert np.std(noise) == pytest.approx(expected, rel=0.08)
+
+
+@needs_icarus
+def test_seed_repeats_and_differs(binary, tmp_path):
+    parameters = ideal_parameters(noise_density=1e-15)
+    first = convert(binary, tmp_path, parameters, sinusoid(75.0), seed=3)
+    again = convert(binary, tmp_path, parameters, sinusoid(75.0), seed=3)
+    other = convert(binary, tmp_path, parameters, sinusoid(75.0), seed=4)
+    assert first.precise == again.precise
+    assert first.precise != other.precise
+
+
+# ---------------------------------------------------------------------------
+# Files the model reads
+# ---------------------------------------------------------------------------
+
+@needs_icarus
+def test_missing_parameter_file_fails(binary, tmp_path):
+    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    with pytest.raises(ModelError, match="cannot open"):
+        model.run_model(binary, tmp_path / "absent.params", tmp_path / "test.emf", conversions=1)
+
+
+@needs_icarus
+@pytest.mark.parametrize("text", ["gm1 4e-4 extra\n", "gm1 four\n", "unknown 1\n", "gm1 4e-4\n"])
+def test_garbled_parameter_file_fails(binary, tmp_path, text):
+    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    (tmp_path / "bad.params").write_text(text)
+    with pytest.raises(ModelError, match="FATAL"):
+        model.run_model(binary, tmp_path / "bad.params", tmp_path / "test.emf", conversions=1)
+
+
+@needs_icarus
+@pytest.mark.parametrize("text", ["", "emf 2 1\n0 0 1 1\n", "emf 1 1\n0 0 1\n", "emf 1 1\n0 0 1 x\n",
+                                  "emf 1 1\n0 0 1 1 1\n", "wave 1 1\n0 0 1 1\n"])
+def test_garbled_emf_file_fails(binary, tmp_path, text):
+    model.write_parameters(tmp_path / "test.params", ideal_parameters())
+    (tmp_path / "bad.emf").write_text(text)
+    with pytest.raises(ModelError, match="FATAL"):
+        model.run_model(binary, tmp_path / "test.params", tmp_path / "bad.emf", conversions=1)
+
+
+def test_parameters_round_trip(tmp_path):
+    parameters = ideal_parameters(lag1=0.25, inject=-1e-18)
+    model.write_parameters(tmp_path / "p.params", parameters)
+    assert model.read_parameters(tmp_path / "p.params") == pytest.approx(parameters)
+
+
+@pytest.mark.parametrize("text, message", [("gm1 x\n", "not a number"), ("gm1\n", "not a 'name value'"),
+                                           ("gm1 1e-4\n", "lack")])
+def test_read_parameters_garbled_fails(tmp_path, text, message):
+    (tmp_path / "p.params").write_text(text)
+    with pytest.raises(ModelError, match=message):
+        model.read_parameters(tmp_path / "p.params")
+
+
+def test_negative_rout_fails(tmp_path):
+    with pytest.raises(ModelError, match="rout"):
+        model.write_parameters(tmp_path / "p.params", ideal_parameters(rout=-1.0))
+
+
+# ---------------------------------------------------------------------------
+# EMF coefficients
+# ---------------------------------------------------------------------------
+
+def test_window_coefficients_known_wave():
+    period = model.PERIOD
+    edge = 3 * period
+    start = edge + model.STROBE_DEG / 360 * period
+    time = np.linspace(0, 6 * period, 30001)
+    theta = 2 * math.pi * (time - edge) / period
+    centre = 2 * math.pi * (start + period / 2 - edge) / period
+    wave = (0.2e-3 + 1e-6 * (theta - centre) / (2 * math.pi) + 80e-6 * np.sin(theta - math.radians(75))
+            + 9e-6 * np.cos(3 * theta) - 4e-6 * np.sin(5 * theta))
+    row = model.window_coefficients(time, wave, start, period, edge)
+    assert row[0] == pytest.approx(0.2e-3, rel=1e-4)
+    assert row[1] == pytest.approx(1e-6, rel=1e-3)
+    amplitude, lag = model.emf_fundamental(row)
+    assert amplitude == pytest.approx(80e-6, rel=1e-5)
+    assert lag == pytest.approx(75.0, abs=1e-3)
+    assert row[2 + 2 * 2] == pytest.approx(9e-6, rel=1e-4)
+    assert row[2 + 2 * 4 + 1] == pytest.approx(-4e-6, rel=1e-4)
+
+
+def test_window_outside_record_fails():
+    time = np.linspace(0, model.PERIOD, 100)
+    with pytest.raises(ModelError, match="does not cover"):
+        model.window_coefficients(time, np.zeros_like(time), 0.5 * model.PERIOD, model.PERIOD, 0.0)
+
+
+def test_etf_record_garbled_fails(tmp_path):
+    path = tmp_path / "etf.dat"
+    path.write_text("time v(drive) v(emf) v(vdd)\n0 0 0 1.8\n1e-9 0 x 1.8\n")
+    with pytest.raises(ModelError, match="not a number"):
+        model.read_etf_record(path)
+    with pytest.raises(ModelError, match="not found"):
+        model.read_etf_record(tmp_path / "absent.dat")
+
+
+# ---------------------------------------------------------------------------
+# Conversions and the worst case
+# ---------------------------------------------------------------------------
+
+def conversion_text(model_counts, ideal_counts, mode="precise"):
+    lines = [f"conversion model {mode} {i} {count}" for i, count in enumerate(model_counts)]
+    lines += [f"conversion ideal {mode} {i} {count}" for i, count in enumerate(ideal_counts)]
+    return "\n".join(lines)
+
+
+def test_count_of_constant_density():
+    n = model.OSR["precise"]
+    text = conversion_text([n * n // 2] * 2, [n * n // 4] * 2)
+    found = model.conversions_of(text, wanted=2)
+    assert found[("model", "precise")] == pytest.approx([45 + 33.75] * 2)
+    assert found[("ideal", "precise")] == pytest.approx([45 + 16.875] * 2)
+
+
+def test_summary_rms_and_signed_error():
+    n = model.OSR["precise"]
+    text = conversion_text([n * n // 2, n * n // 2 + 2 * n * n // 675], [n * n // 2] * 2)
+    text += "\n" + conversion_text([64 * 64 // 2] * 2, [64 * 64 // 2] * 2, mode="fast")
+    result = model.summary(model.conversions_of(text, wanted=2), wanted=2)
+    step = 67.5 * (2 * n * n // 675) / n ** 2
+    assert result.error == pytest.approx(step / 2)
+    assert result.precise_rms == pytest.approx(step / 2)
+    assert result.fast_rms == 0
+
+
+@pytest.mark.parametrize("line", ["conversion model precise 0 12x", "conversion model slow 0 12",
+                                  "conversion model precise 1 12"])
+def test_garbled_conversion_fails(line):
+    with pytest.raises(ModelError):
+        model.conversions_of(line, wanted=1)
+
+
+def test_too_few_conversions_fail():
+    with pytest.raises(ModelError, match="fewer than 2"):
+        model.conversions_of(conversion_text([100], [100]), wanted=2)
+
+
+@pytest.mark.parametrize("errors, key", [({"a": 0.3, "b": -0.5}, "b"), ({"a": -0.5, "b": 0.3}, "a"),
+                                         ({"a": 0.2, "b": 0.1}, "a"), ({"a": 0.1, "b": 0.2}, "b")])
+def test_worst_offset_case_either_order(errors, key):
+    assert model.worst(errors) == (key, errors[key])
+
+
+def test_offset_cases_cover_four_signs():
+    cases = model.offset_cases(ideal_parameters(comparator_offset=0.1e-3))
+    pairs = {(round(case["comparator_offset"] * 1e4), round(case["gm_offset"] * 1e4)) for case in cases.values()}
+    assert pairs == {(21, 10), (21, -10), (-19, 10), (-19, -10)}
+
+
+# ---------------------------------------------------------------------------
+# Decks and netlists
+# ---------------------------------------------------------------------------
+
+def test_compose_replaces_cells_and_keeps_title(tmp_path):
+    deck = tmp_path / "benches" / "d.sp"
+    deck.parent.mkdir()
+    (tmp_path / "benches" / "other.spice").write_text("* other\n")
+    deck.write_text("* title\n.include ../ip/menta_gm.spice\n.include other.spice\nr1 a 0 1\n.end\n")
+    text = model.compose(deck, "h.spice", "c.spice", (".param x=1",))
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert lines[1:3] == ['.include "h.spice"', '.include "c.spice"']
+    assert "menta_gm.spice" not in text
+    assert f".include {(tmp_path / 'benches' / 'other.spice').resolve()}" in lines
+    assert lines[-2:] == [".param x=1", ".end"]
+
+
+def test_failed_log_is_seen():
+    assert model.FAILURE.search("Error: unknown subckt: xb a b\n")
+    assert model.FAILURE.search("doAnalyses: TRAN:  Timestep too small\n")
+    assert not model.FAILURE.search("vn_nv = 12.2\nNo. of Data Rows : 1\n")
+
+
+def test_figures_of_keeps_numbers_only():
+    values = model.figures_of("gm1_us = 339.4\nlabel = abc\ncr_ff = 2.592e+01\n")
+    assert values == {"gm1_us": 339.4, "cr_ff": 25.92}
+
+
+def test_refresh_size_from_netlist():
+    text = (".subckt menta_gm a b\nxrefresh_p a b sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n"
+            ".subckt menta_cmfb vdd vss\nxrefresh_p t b sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.5  $ 25 fF\n.ends\n")
+    assert model.refresh_size(text) == (3.45, 3.5)
+    with pytest.raises(ModelError, match="no menta_cmfb"):
+        model.refresh_size(".subckt menta_gm a b\n.ends\n")
+
+
+# ---------------------------------------------------------------------------
+# Temperature and corners
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("celsius", [-40.0, 27.0, 125.0])
+def test_temperature_inverts_etf_reading(celsius):
+    assert model.temperature(model.etf_reading(celsius)) == pytest.approx(celsius, abs=1e-3)
+
+
+def test_etf_reading_rises_with_temperature():
+    assert model.etf_reading(-40) < model.etf_reading(27) < model.etf_reading(125)
+
+
+def test_reading_outside_law_fails():
+    with pytest.raises(ModelError, match="outside"):
+        model.temperature(120.0)
+
+
+@pytest.mark.parametrize("celsius, forward, backward", [
+    (125, "ss_hot", "ff_hot"), (76, "tt", "ff_hot"), (-6.5, "tt", "ss_cold"),
+    (-7, "ss_cold", "ss_cold"), (-6, "tt", "tt"), (100, "ss_hot", "ff_hot")])
+def test_nearest_corner_takes_first_of_a_tie(celsius, forward, backward):
+    corners = [("tt", 27.0), ("ss_cold", -40.0), ("ss_hot", 125.0), ("ff_hot", 125.0)]
+    assert model.nearest_corner(celsius, corners) == forward
+    assert model.nearest_corner(celsius, corners[::-1]) == backward
+
+
+# ---------------------------------------------------------------------------
+# Model on a loop record
+# ---------------------------------------------------------------------------
+
+@needs_icarus
+def test_agreement_on_ideal_record(binary, tmp_path):
+    waves = measure.Waves(*loop_record.record(75.0).T)
+    expected = measure.measure(waves)
+    result = model.agreement(waves, ideal_parameters(), tmp_path, binary)
+    assert result.phase == pytest.approx(expected.loop.phase, abs=0.01)
+    assert result.step == pytest.approx(expected.loop.step, rel=2e-3)
+    assert result.ideal_phase == pytest.approx(expected.ideal.phase, abs=0.01)
+    assert result.emf_lag == pytest.approx(75.0, abs=0.01)
+    assert result.formula_step == pytest.approx(expected.loop.step, rel=2e-3)
+
+
+@needs_icarus
+def test_agreement_short_record_fails(binary, tmp_path):
+    columns = loop_record.record(75.0)
+    waves = measure.Waves(*columns[columns[:, 0] < 100 * model.PERIOD].T)
+    with pytest.raises(ModelError, match="drive edges cover"):
+        model.agreement(waves, ideal_parameters(), tmp_path, binary)
+
+
+def test_formula_step_known_value():
+    parameters = ideal_parameters()
+    step = model.formula_step(parameters, 80e-6, 75.0)
+    sines = math.sin(math.radians(30)) + math.sin(math.radians(37.5))
+    assert step == pytest.approx(2 / math.pi * GM * 80e-6 * sines * model.PERIOD / CINT, rel=1e-12)
+    assert step == pytest.approx(0.0133, rel=0.01)
