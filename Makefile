@@ -8,11 +8,13 @@ PY      := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
+MODE    ?= precise
+TEMP    ?= 27
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
-        crossed test pytest signoff clean
+        model conv crossed test pytest signoff clean
 
 all: setup etf loop
 
@@ -73,6 +75,16 @@ leak: setup gds
 
 offset: setup gds
 	$(SIGNOFF) sim signoff/menta.toml comparator_offset --corner tt --samples 30
+
+model: etf gds
+	$(SIGNOFF) sim signoff/menta.toml model --corner $(CORNER) --samples 0
+
+# ---------------------------------------------------------------------------
+# Conversion by the model at one temperature
+# ---------------------------------------------------------------------------
+# Block parameters come from the corner nearest TEMP, the ETF from TEMP.
+conv: etf gds
+	$(PY) -m menta.model conv --mode $(MODE) --temp $(TEMP)
 
 # ---------------------------------------------------------------------------
 # Crossed corners, outside CI

@@ -43,7 +43,7 @@ BOLTZMANN         = 1.380649e-23
 # Offsets at 3 sigma: the limits of the rows comparator_offset_3sigma and
 # gm_offset_3sigma in signoff/menta.toml, which hold every part to them.
 COMPARATOR_OFFSET_3SIGMA = 2e-3
-GM_OFFSET_3SIGMA         = 1e-3
+GM_OFFSET_3SIGMA         = 2.5e-3
 
 # Parameters of menta_loop, in SI units
 NAMES = ("gm1", "gm3", "gm5", "lag1", "lag3", "lag5", "rout", "cint", "cr", "cnode",

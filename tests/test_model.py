@@ -257,7 +257,7 @@ def test_worst_offset_case_either_order(errors, key):
 def test_offset_cases_cover_four_signs():
     cases = model.offset_cases(ideal_parameters(comparator_offset=0.1e-3))
     pairs = {(round(case["comparator_offset"] * 1e4), round(case["gm_offset"] * 1e4)) for case in cases.values()}
-    assert pairs == {(21, 10), (21, -10), (-19, 10), (-19, -10)}
+    assert pairs == {(21, 25), (21, -25), (-19, 25), (-19, -25)}
 
 
 # ---------------------------------------------------------------------------
