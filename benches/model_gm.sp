@@ -4,10 +4,10 @@
 * ---------------------------------------------------------------------------
 * The chopper is held straight, so gmp drives intp. Reset is held, so vcmfb
 * sits at vbn, and the CMFB senses vcmo as in gm_op.sp. The plates go to
-* vcmo through bench inductors of 1 TH, which become 1 nH where a figure
-* needs the plates at AC ground. alter of the inductance left about 0.5 mH,
-* so the value is a parameter and the circuit is reset. The refresh
-* capacitor is a copy of the CMFB's, with the size given by cr_w and cr_l.
+* vcmo through bench inductors of 1 TH, which become 1 nH (the parameter
+* lhold, set before a reset) where a figure needs the plates at AC ground.
+* The refresh capacitor is a copy of the CMFB's, with the size given by
+* cr_w and cr_l.
 
 .include ../ip/menta_bias.spice
 .include ../ip/menta_gm.spice
