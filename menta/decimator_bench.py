@@ -72,7 +72,7 @@ def model_plusargs(folder):
         from menta.model import write_inputs
     except ImportError as error:
         raise BenchError(f"the loop model's inputs cannot be written: {error}")
-    return [str(argument) for argument in write_inputs(folder / "model", celsius=27, seed=1)]
+    return [str(argument) for argument in write_inputs(str(folder / "model"), celsius=27, seed=1)]
 
 
 # Sources are named from the project's root, and the benches run in the
