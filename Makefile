@@ -14,7 +14,7 @@ TEMP    ?= 27
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
-        model conv crossed flow test pytest signoff clean
+        model conv datasheet crossed flow test pytest signoff clean
 
 all: setup etf loop
 
@@ -85,6 +85,10 @@ model: etf gds
 # Block parameters come from the corner nearest TEMP, the ETF from TEMP.
 conv: etf gds
 	$(PY) -m menta.model conv --mode $(MODE) --temp $(TEMP)
+
+# Model over -40 to 125 C and the datasheet plots, outside CI
+datasheet: etf gds
+	$(PY) -m menta.datasheet sweep
 
 # ---------------------------------------------------------------------------
 # Crossed corners, outside CI

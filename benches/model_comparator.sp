@@ -29,7 +29,7 @@ vprobe_n   plate_n  inn      0
 * Strobe through a kit clock buffer
 * ---------------------------------------------------------------------------
 vstrobe    strobe_src 0  pulse(0 {vdd} {t_edge} 1n 1n {t_high} 20u)
-xbuffer    strobe_src 0 0 vdd vdd clk  sky130_fd_sc_hd__clkbuf_4
+xbuffer    strobe_src 0 0 vdd vdd clk  sky130_fd_sc_hd__clkbuf_2
 
 * ---------------------------------------------------------------------------
 * Device under test and its next stage

@@ -6,8 +6,8 @@ current_design menta_decimator
 
 # Clock
 # Every register takes the falling edge of strobe. The readout runs strobe
-# at 85 kHz, far slower than the 50 ns period timed here.
-set period 50.0
+# at 85 kHz, far slower than the 100 ns period timed here.
+set period 100.0
 create_clock -name strobe -period $period [get_ports strobe]
 set_clock_uncertainty 0.2 [get_clocks strobe]
 

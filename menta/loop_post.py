@@ -8,7 +8,8 @@ import re
 import sys
 from pathlib import Path
 
-from menta.measure import MeasureError, measure_file
+from menta import model
+from menta.measure import MeasureError, measure, read_waves
 
 
 def figures(result):
@@ -27,6 +28,28 @@ def figures(result):
     ]
 
 
+def model_figures(waves, result, folder):
+    """The model on the record's own EMF with block parameters at the corner."""
+    header = model.environment("SIGNOFF_HEADER")
+    netlist = model.environment("SIGNOFF_NETLIST")
+    celsius = float(model.environment("SIGNOFF_TEMP"))
+
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks = model.block_parameters(header, netlist, folder, celsius, jobs=1)
+    agreement = model.agreement(waves, blocks.parameters, folder)
+    gap = agreement.phase - result.loop.phase
+    step_gap = (result.loop.step / agreement.formula_step - 1) * 100
+    return [
+        ("model_phase_deg",           f"{agreement.phase:.4f}"),
+        ("model_gap_deg",             f"{abs(gap):.4f}"),
+        ("signed_model_gap_deg",      f"{gap:.4f}"),
+        ("model_step_mv",             f"{agreement.step * 1e3:.4f}"),
+        ("formula_step_mv",           f"{agreement.formula_step * 1e3:.4f}"),
+        ("step_formula_gap_pct",      f"{abs(step_gap):.3f}"),
+        ("signed_step_formula_gap_pct", f"{step_gap:.3f}"),
+    ] + [(f"block_{name}", value) for name, value in blocks.printed]
+
+
 def analysis_seconds(log_path):
     """CPU seconds of the analysis, from the line that `rusage time` prints."""
     log_path = Path(log_path)
@@ -43,6 +66,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m menta.loop_post")
     parser.add_argument("path", nargs="?", help="loop.dat (default: $SIGNOFF_DIR/loop.dat)")
     parser.add_argument("--log", help="simulator log (default: run.log beside loop.dat)")
+    parser.add_argument("--no-model", action="store_true",
+                        help="leave out the real-number model and its block simulations")
     arguments = parser.parse_args(argv)
 
     if arguments.path:
@@ -54,13 +79,15 @@ def main(argv=None):
         return 1
 
     try:
-        result = measure_file(path)
+        waves = read_waves(path)
+        result = measure(waves)
         seconds = analysis_seconds(arguments.log or path.parent / "run.log")
-    except MeasureError as error:
+        extra = [] if arguments.no_model else model_figures(waves, result, path.parent / "model")
+    except (MeasureError, model.ModelError) as error:
         print(f"loop_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(result) + [("cpu_s", f"{seconds:.1f}")]:
+    for name, value in figures(result) + [("cpu_s", f"{seconds:.1f}")] + extra:
         print(f"{name} = {value}")
     return 0
 

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cases import loop_record
-from menta import loop_post, measure
+from menta import loop_post, measure, model
 from menta.measure import MeasureError
 
 
@@ -39,8 +39,9 @@ def loop_file(tmp_path, columns):
     return path
 
 
-def run_post(capsys, *arguments):
-    code = loop_post.main([str(argument) for argument in arguments])
+def run_post(capsys, *arguments, with_model=False):
+    options = [] if with_model else ["--no-model"]
+    code = loop_post.main(options + [str(argument) for argument in arguments])
     captured = capsys.readouterr()
     return code, captured.out, captured.err
 
@@ -256,3 +257,46 @@ def test_post_garbled_file_fails(capsys, loop_file, damage, message):
     code, out, err = run_post(capsys, loop_file)
     assert code == 1 and out == ""
     assert message in err
+
+
+# ---------------------------------------------------------------------------
+# Model figures of the post script
+# ---------------------------------------------------------------------------
+
+def fake_model(monkeypatch, phase, formula_step):
+    def block_parameters(header, netlist, folder, celsius, jobs=2):
+        assert (header, netlist, celsius) == ("corner.spice", "cells.spice", 125.0)
+        return model.Blocks({"gm1": 3e-4}, [("gm1_us", "300.0000")], None)
+
+    def agreement(waves, parameters, folder, binary=None):
+        return model.Agreement(phase, 11e-3, formula_step, 75.0, 80e-6, 75.0)
+
+    monkeypatch.setattr(model, "block_parameters", block_parameters)
+    monkeypatch.setattr(model, "agreement", agreement)
+    for name, value in (("SIGNOFF_HEADER", "corner.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
+                        ("SIGNOFF_TEMP", "125")):
+        monkeypatch.setenv(name, value)
+
+
+@pytest.mark.parametrize("offset", [0.4, -0.3])
+def test_post_model_gap_sign(capsys, loop_file, monkeypatch, offset):
+    code, out, _ = run_post(capsys, loop_file)
+    transistors = float(dict(line.split(" = ") for line in out.splitlines())["phase_deg"])
+    step = float(dict(line.split(" = ") for line in out.splitlines())["step_mv"]) * 1e-3
+
+    fake_model(monkeypatch, transistors + offset, step / 1.08)
+    code, out, err = run_post(capsys, loop_file, with_model=True)
+    assert code == 0, err
+    values = dict(line.split(" = ") for line in out.splitlines())
+    assert float(values["signed_model_gap_deg"]) == pytest.approx(offset, abs=1e-3)
+    assert float(values["model_gap_deg"]) == pytest.approx(abs(offset), abs=1e-3)
+    assert float(values["signed_step_formula_gap_pct"]) == pytest.approx(8.0, abs=0.01)
+    assert float(values["formula_step_mv"]) == pytest.approx(step / 1.08 * 1e3, rel=1e-3)
+    assert values["block_gm1_us"] == "300.0000"
+
+
+def test_post_model_without_header_fails(capsys, loop_file, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    code, out, err = run_post(capsys, loop_file, with_model=True)
+    assert code == 1 and out == ""
+    assert "SIGNOFF_HEADER" in err

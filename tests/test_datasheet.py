@@ -1,0 +1,52 @@
+# ---------------------------------------------------------------------------
+# test_datasheet.py      sine law and sweep table of the datasheet
+# ---------------------------------------------------------------------------
+
+import pytest
+
+from menta import datasheet
+from menta.model import ModelError
+
+ROW = {"temp_c": 27, "corner": "tt", "etf_phase_deg": 75.4, "ideal_phase_deg": 75.8,
+       "precise_phase_deg": 75.9, "fast_phase_deg": 76.0, "precise_rms_deg": 0.05,
+       "fast_rms_deg": 0.36, "vn_total_nv": 16.0, "emf_amplitude_uv": 80.0}
+
+
+@pytest.mark.parametrize("phase", [45.0, 78.75, 112.5])
+def test_sine_law_fixed_points(phase):
+    assert datasheet.sine_law(phase) == pytest.approx(phase, abs=1e-9)
+
+
+def test_sine_law_bends_both_ways():
+    # sin(30) / (sin(30) + sin(37.5)) of 67.5 degrees above 45
+    assert datasheet.sine_law(75.0) == pytest.approx(75.4394, abs=1e-3)
+    assert datasheet.sine_law(90.0) < 90.0
+
+
+def test_table_round_trip(tmp_path):
+    path = tmp_path / "sweep.csv"
+    datasheet.write_table(path, [ROW, dict(ROW, temp_c=125, corner="ss_hot", precise_rms_deg=0.12)])
+    table = datasheet.read_table(path)
+    assert list(table["temp_c"]) == [27, 125]
+    assert table["corner"] == ["tt", "ss_hot"]
+    assert table["precise_rms_deg"][1] == pytest.approx(0.12)
+
+
+def test_table_missing_fails(tmp_path):
+    with pytest.raises(ModelError, match="not found"):
+        datasheet.read_table(tmp_path / "sweep.csv")
+
+
+def test_table_garbled_fails(tmp_path):
+    path = tmp_path / "sweep.csv"
+    datasheet.write_table(path, [ROW])
+    path.write_text(path.read_text().replace("0.36000", "x"))
+    with pytest.raises(ModelError, match="fast_rms_deg"):
+        datasheet.read_table(path)
+
+
+def test_table_wrong_columns_fail(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text("temp_c,corner\n27,tt\n")
+    with pytest.raises(ModelError, match="expected the columns"):
+        datasheet.read_table(path)
