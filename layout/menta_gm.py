@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 # The p half is drawn left of x = 0 and the n half is its mirror image. Every
 # finger row has its source/drain nets on met2 tracks across the diffusion
-# and its gate nets on met2 tracks above the gate contacts. Nets pass from
-# row to row on vertical met3 trunks: shared nets near the centre line, the
-# nets of one half further out. Each output is one met2 track between the
-# facing drains of its two cascodes.
+# (below it where the fingers are too narrow for them) and its gate nets on
+# met2 tracks above the gate contacts. Nets pass from row to row on vertical
+# met3 trunks: shared nets near the centre line, the nets of one half further
+# out. Each output is one met2 track between the facing drains of its two
+# cascodes.
 
 import re
 import sys
@@ -42,6 +43,7 @@ RING_MARGIN = 1.5       # drawn rows to the inner edge of a tap ring
 PAIR_MARGIN = 1.0       # keeps the centre of the pair within 15 um of a tap
 REGION_GAP = 2.5        # between tap rings
 NARROW_PITCH = 0.6      # met2 tracks across a diffusion too narrow for two
+BELOW_GAP = 0.5         # diffusion to the first track below it
 RES_GAP = 3.0           # between the poly of two resistors in a line
 ISLAND_SPACE = 0.7      # NMOS cascode diffusion to the tap of a cascode well
 ISLAND_MARGIN = 0.6     # PMOS cascode row to its well tap
@@ -144,6 +146,10 @@ class Layout:
         Source/drain tracks sit about the middle of the diffusion, or from
         its bottom or top edge in track_order, nearest net first. With
         short_straps, met1 is kept on each strip only about its via.
+
+        Tracks that do not fit across the diffusion are placed below it,
+        nearest net first, with the met1 strips extended down to them. The
+        row is then raised so that y stays its lower edge.
         """
         if len(strips) != len(fingers) + 1:
             raise SystemExit("strip count does not match the fingers")
@@ -160,24 +166,29 @@ class Layout:
                 self.check(name, strips[k], strips[k + 1], gate)
                 gates.append(gate)
                 self.drawn[name] = self.drawn.get(name, 0) + 1
-        shape = mos_row(self.cell, model, w, l, fingers, x=x, y=y,
-                        contacts="top")
 
-        # source/drain tracks across the diffusion
+        # source/drain nets, and room below the row for their tracks
         nets = []
         for net in strips:
             if net not in nets:
                 nets.append(net)
         if track_order:
             nets = [n for n in track_order if n in nets]
+        count = len(nets)
+        below = count * pitch > snap(w) - 0.2
+        if below:
+            y = snap(y + BELOW_GAP + (count - 1) * pitch + TRACK / 2)
+        shape = mos_row(self.cell, model, w, l, fingers, x=x, y=y,
+                        contacts="top")
+
+        # source/drain tracks
         y0, y1 = shape["diff"][1], shape["diff"][3]
         middle = (y0 + y1) / 2
-        count = len(nets)
         strip_track = [None] * len(strips)
-        if count * pitch > y1 - y0 - 0.2:
-            raise SystemExit(f"{fingers[0]}: {count} tracks do not fit in w={w}")
         for i, net in enumerate(nets):
-            if tracks_at == "bottom":
+            if below:
+                ty = snap(y0 - BELOW_GAP - i * pitch)
+            elif tracks_at == "bottom":
                 ty = snap(y0 + 0.5 + i * pitch)
             elif tracks_at == "top":
                 ty = snap(y1 - 0.5 - i * pitch)
@@ -192,7 +203,12 @@ class Layout:
                 if n == net:
                     strip_track[k] = ty
 
-        if short_straps:
+        if below:
+            for (a, b), ty in zip(shape["sd"], strip_track):
+                box(self.cell, "met1", a, ty, b, shape["sd_y"][0])
+            low = min(strip_track) - TRACK / 2
+            shape["bbox"] = (shape["bbox"][0], low) + shape["bbox"][2:]
+        elif short_straps:
             self.shorten_straps(shape, strip_track)
 
         # gate tracks above the gate contacts
