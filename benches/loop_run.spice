@@ -10,6 +10,7 @@
 + v(vdd) v(vext) v(heat) i(vext)
 
 .control
+set num_threads=1
 let tper  = 1/85e3
 let tstop = (144 + 258.75/360 + 0.25)*tper
 tran 10n $&tstop 0 40n

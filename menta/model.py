@@ -69,10 +69,11 @@ def compose(deck, header, netlist, extra=()):
     lines = deck.read_text().splitlines()
     if not lines or not lines[0].startswith("*"):
         raise ModelError(f"{deck} has no title line")
+    cells = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
     body = []
     for line in lines[1:]:
         found = re.match(r"(?i)^\s*\.include\s+(\S+)", line)
-        if found and found[1].startswith("../ip/"):
+        if found and found[1].startswith("../ip/") and Path(found[1]).stem in cells:
             continue
         if found:
             line = f".include {(deck.parent / found[1]).resolve()}"

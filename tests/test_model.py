@@ -264,16 +264,20 @@ def test_offset_cases_cover_four_signs():
 # Decks and netlists
 # ---------------------------------------------------------------------------
 
-def test_compose_replaces_cells_and_keeps_title(tmp_path):
+def test_compose_replaces_cells_keeps_parents_and_title(tmp_path):
     deck = tmp_path / "benches" / "d.sp"
     deck.parent.mkdir()
     (tmp_path / "benches" / "other.spice").write_text("* other\n")
-    deck.write_text("* title\n.include ../ip/menta_gm.spice\n.include other.spice\nr1 a 0 1\n.end\n")
-    text = model.compose(deck, "h.spice", "c.spice", (".param x=1",))
+    netlist = tmp_path / "c.spice"
+    netlist.write_text(".subckt menta_gm vdd vss\n.ends menta_gm\n")
+    deck.write_text("* title\n.include ../ip/menta_gm.spice\n.include ../ip/menta_readout.spice\n"
+                    ".include other.spice\nr1 a 0 1\n.end\n")
+    text = model.compose(deck, "h.spice", netlist, (".param x=1",))
     lines = text.splitlines()
     assert lines[0] == "* title"
-    assert lines[1:3] == ['.include "h.spice"', '.include "c.spice"']
+    assert lines[1:3] == ['.include "h.spice"', f'.include "{netlist}"']
     assert "menta_gm.spice" not in text
+    assert f".include {(tmp_path / 'ip' / 'menta_readout.spice').resolve()}" in lines
     assert f".include {(tmp_path / 'benches' / 'other.spice').resolve()}" in lines
     assert lines[-2:] == [".param x=1", ".end"]
 
