@@ -85,7 +85,12 @@ drawn. Those of section 3 name their run and netlist.
      - serious
      - valid rises on the second output, every valid count is compared
        bit-exactly with a reference filter.
-     - Not built yet: the decimator and its bench are pending.
+     - Rows decimator_bench and decimator_reset (bench decimator, Icarus):
+       every valid count behind the real-number model is compared with a
+       direct triangular-weight sum through a reset in mid-conversion and
+       changes of osr_sel both ways at a non-zero count. The planted fault
+       tests/faults/comb_not_cleared.patch makes the first valid count after
+       each change wrong and fails decimator_bench.
    * - R7
      - The step table took the whole transconductance as the current through
        the floating capacitor, so steps and charge limits were twice too
@@ -93,9 +98,11 @@ drawn. Those of section 3 name their run and netlist.
      - moderate
      - Gm is half the transconductance of one input device. Kickback and
        injection under 0.15 fC.
-     - Row comparator_kickback (bench kickback, every corner). The loop
-       bench prints the measured step (step_mv, 12.6 mV at tt against 13 mV
-       in the plan); its comparison with the formula is not built yet.
+     - Row comparator_kickback (bench kickback, every corner). Row
+       step_formula (bench loop, every corner): the measured step D against
+       (2/pi) Gm A (sin(phi - 45) + sin(112.5 - phi)) T / C, with Gm and C
+       from block simulations at the same corner and A and phi from the
+       record's EMF, within 10%.
    * - R8
      - The density correction is exact only with 129 strobes and each step
        paired with the bit that chose it.
@@ -231,5 +238,7 @@ finding below is closed by the row or run named in its last column.
      - ``make``, the first command of a new user, ends with an error while
        model_agreement is open.
      - minor
-     - Closed by the real-number model, which prints model_gap_deg.
-     - Open until the model exists (signoff/pending).
+     - The loop bench runs the real-number model on its own record and
+       prints model_gap_deg.
+     - ``make`` in a fresh clone, which ends with the loop bench at tt and
+       exits 0 once its rows are met.

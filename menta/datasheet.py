@@ -6,8 +6,6 @@ import argparse
 import concurrent.futures
 import csv
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -32,21 +30,10 @@ COLUMNS      = ("temp_c", "corner", "etf_phase_deg", "ideal_phase_deg", "precise
 # ---------------------------------------------------------------------------
 
 def model_run(celsius, out):
-    """The model bench at the corner nearest in temperature, ETF at celsius."""
-    corner = model.nearest_corner(celsius, model.limits_corners())
-    folder = out / f"t{celsius:+04d}"
-    command = [os.environ.get("SIGNOFF", "signoff"), "sim", "signoff/menta.toml", "model",
-               "--corner", corner, "--samples", "0", "--at", f"tetf={celsius:g}", "--out", str(folder)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(folder.glob("spec/model/*/command.log"))
-    if not logs:
-        raise ModelError(f"{celsius:g} C: signoff sim wrote no model log: {done.stdout[-300:]}{done.stderr[-300:]}")
-    values = model.figures_of(logs[-1].read_text(errors="replace"))
+    """One row of the sweep from the model bench."""
+    corner, values = model.bench_at(celsius, out / f"t{celsius:+04d}", COLUMNS[3:])
     row = {"temp_c": celsius, "corner": corner, "etf_phase_deg": etf.ideal_phase(celsius)}
-    for name in COLUMNS[3:]:
-        if name not in values:
-            raise ModelError(f"{celsius:g} C: the model bench printed no {name}; see {logs[-1]}")
-        row[name] = values[name]
+    row.update({name: values[name] for name in COLUMNS[3:]})
     return row
 
 

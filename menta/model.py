@@ -646,24 +646,31 @@ def bench():
         print(f"{name} = {value}")
 
 
+def bench_at(celsius, out, needed):
+    """(corner, figures) of the model bench at the corner nearest celsius, ETF at celsius."""
+    corner = nearest_corner(celsius, limits_corners())
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", "signoff/menta.toml", "model",
+               "--corner", corner, "--samples", "0", "--at", f"tetf={celsius:g}", "--out", str(out)]
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    logs = sorted(Path(out).glob("spec/model/*/command.log"))
+    if not logs:
+        raise ModelError(f"{celsius:g} C: signoff sim wrote no model log: "
+                         f"{done.stdout[-300:]}{done.stderr[-300:]}")
+    values = figures_of(logs[-1].read_text(errors="replace"))
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise ModelError(f"{celsius:g} C: the model bench printed no {', '.join(missing)}; see {logs[-1]}")
+    return corner, values
+
+
 def conv(mode, celsius):
     """make conv: the model bench at the corner nearest in temperature, ETF at that temperature."""
     if mode not in OSR:
         raise ModelError(f"MODE must be one of {', '.join(OSR)}")
     if not -40.0 <= celsius <= 125.0:
         raise ModelError("TEMP must lie within -40 to 125 C")
-    corner = nearest_corner(celsius, limits_corners())
-    out = ROOT / "build" / "conv"
-    command = [os.environ.get("SIGNOFF", "signoff"), "sim", "signoff/menta.toml", "model",
-               "--corner", corner, "--samples", "0", "--at", f"tetf={celsius:g}", "--out", str(out)]
-    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    logs = sorted(out.glob("spec/model/*/command.log"))
-    if not logs:
-        raise ModelError(f"signoff sim wrote no model log: {done.stdout[-400:]}{done.stderr[-400:]}")
-    values = figures_of(logs[-1].read_text(errors="replace"))
-    needed = [f"{mode}_phase_deg", f"{mode}_rms_deg", "precise_phase_deg"]
-    if any(name not in values for name in needed):
-        raise ModelError(f"the model bench printed no {', '.join(needed)}; see {logs[-1]}")
+    corner, values = bench_at(celsius, ROOT / "build" / "conv",
+                              (f"{mode}_phase_deg", f"{mode}_rms_deg", "precise_phase_deg"))
     phase = values[f"{mode}_phase_deg"]
     print(f"corner = {corner}")
     print(f"tetf_c = {celsius:g}")

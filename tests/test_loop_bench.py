@@ -1,36 +1,60 @@
 # ---------------------------------------------------------------------------
-# test_loop_bench.py      loop command bench outside the simulator
+# test_loop_bench.py      loop command bench with a stand-in simulator
 # ---------------------------------------------------------------------------
+
+import os
+import stat
 
 import pytest
 
 from menta import loop_bench
-from menta.model import ModelError
 
-LOG = """Total analysis time (seconds) = 812.3
-power_mw = 2.841234e-01
-heater_mw = 1.002710e+00
-"""
+PRINTED = "power_mw = 2.841234e-01\nheater_mw = 1.002710e+00\n"
 
 
-def test_power_figures_read_as_printed():
-    assert loop_bench.power_figures(LOG) == [("power_mw", "0.284123"), ("heater_mw", "1.00271")]
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    """A run folder and an ngspice on PATH that prints the given text."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (tmp_path / "cells.spice").write_text(".subckt menta_gm vdd vss\n.ends menta_gm\n")
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
+                        ("SIGNOFF_NETLIST", tmp_path / "cells.spice")):
+        monkeypatch.setenv(name, str(value))
+
+    def simulator(text, code=0):
+        script = tools / "ngspice"
+        script.write_text(f"#!/bin/sh\ncat <<'END'\n{text}END\nexit {code}\n")
+        script.chmod(script.stat().st_mode | stat.S_IEXEC)
+        return folder
+
+    return simulator
 
 
-def test_power_figures_keep_their_names_apart():
-    swapped = LOG.replace("power_mw", "other").replace("heater_mw", "power_mw").replace("other", "heater_mw")
-    assert loop_bench.power_figures(swapped) == [("power_mw", "1.00271"), ("heater_mw", "0.284123")]
+def test_power_printed_before_the_record_is_read(bench, capsys):
+    folder = bench(PRINTED)
+    assert loop_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out.splitlines() == ["power_mw = 0.284123", "heater_mw = 1.00271"]
+    assert "loop.dat not found" in captured.err
+    assert (folder / "loop_run.sp").read_text().startswith("* MENTA whole-circuit loop bench")
 
 
-@pytest.mark.parametrize("text, missing", [
-    (LOG.replace("power_mw = 2.841234e-01\n", ""), "power_mw"),
-    (LOG.replace("1.002710e+00", "nan"), "heater_mw"),
-    (LOG.replace("2.841234e-01", "x"), "power_mw"),
-    ("", "power_mw, heater_mw"),
+@pytest.mark.parametrize("text, code, message", [
+    (PRINTED.replace("heater_mw = 1.002710e+00\n", ""), 0, "no finite heater_mw"),
+    (PRINTED.replace("2.841234e-01", "nan"), 0, "no finite power_mw"),
+    (PRINTED, 1, "exit code 1"),
+    ("Error: unknown subckt\n" + PRINTED, 0, "Error"),
 ])
-def test_power_figures_missing_or_garbled_fail(text, missing):
-    with pytest.raises(ModelError, match=f"printed no {missing}"):
-        loop_bench.power_figures(text)
+def test_failed_run_fails(bench, capsys, text, code, message):
+    bench(text, code)
+    assert loop_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
 
 
 def test_bench_outside_signoff_fails(capsys, monkeypatch):

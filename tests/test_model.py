@@ -358,3 +358,38 @@ def test_formula_step_known_value():
     sines = math.sin(math.radians(30)) + math.sin(math.radians(37.5))
     assert step == pytest.approx(2 / math.pi * GM * 80e-6 * sines * model.PERIOD / CINT, rel=1e-12)
     assert step == pytest.approx(0.0133, rel=0.01)
+
+
+# ---------------------------------------------------------------------------
+# Model bench through the sign-off command
+# ---------------------------------------------------------------------------
+
+def fake_signoff(tmp_path, monkeypatch, text):
+    """A sign-off command that writes one model log with the given text."""
+    script = tmp_path / "signoff"
+    script.write_text("#!/bin/sh\n"
+                      "while [ \"$1\" != \"--out\" ]; do shift; done\n"
+                      "mkdir -p \"$2/spec/model/c\"\n"
+                      f"cat > \"$2/spec/model/c/command.log\" <<'END'\n{text}END\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("SIGNOFF", str(script))
+
+
+@pytest.mark.parametrize("celsius, corner", [(-30, "ss_cold"), (60, "tt"), (110, "ss_hot")])
+def test_bench_at_nearest_corner(tmp_path, monkeypatch, celsius, corner):
+    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\nprecise_rms_deg = 0.054\n")
+    found, values = model.bench_at(celsius, tmp_path / "out", ("precise_phase_deg", "precise_rms_deg"))
+    assert found == corner
+    assert values["precise_phase_deg"] == pytest.approx(75.25)
+
+
+def test_bench_at_missing_figure_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\n")
+    with pytest.raises(ModelError, match="printed no precise_rms_deg"):
+        model.bench_at(27, tmp_path / "out", ("precise_phase_deg", "precise_rms_deg"))
+
+
+def test_bench_at_without_log_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF", "true")
+    with pytest.raises(ModelError, match="wrote no model log"):
+        model.bench_at(27, tmp_path / "out", ("precise_phase_deg",))
