@@ -525,6 +525,47 @@ def formula_step(parameters, amplitude, lag, period=PERIOD):
 
 
 # ---------------------------------------------------------------------------
+# Decimator bench inputs
+# ---------------------------------------------------------------------------
+# Rounded tt figures of the model bench on the extracted core. The decimator
+# bench needs a realistic bitstream, not a corner, so it runs no block deck.
+TYPICAL = {
+    "gm1": 340e-6, "gm3": 340e-6, "gm5": 340e-6, "lag1": 0.14, "lag3": 0.41, "lag5": 0.68,
+    "rout": 4.6e9, "cint": 20.2e-12, "cr": 26e-15, "cnode": 21e-15,
+    "comparator_offset": 0.0, "kick_zero": 0.0, "kick_one": 0.0, "inject": 0.0,
+    "noise_density": 15.2e-9 ** 2, "gm_offset": 0.0,
+}
+
+
+def ladder_emf(celsius, harmonics=HARMONICS):
+    """One window of EMF coefficients from the bench ETF ladder, heater at 1 mW mean.
+
+    The heater power is a square wave, mean P plus (4/pi) P sin(k theta) / k
+    for odd k, and each harmonic reaches the thermopile through the ladder.
+    """
+    points = etf.radii()
+    node = etf.thermopile_node(points)
+    sensitivity, _, steady = etf.figures(points)
+    row = np.zeros(2 + 2 * harmonics)
+    row[0] = steady
+    for k in range(1, harmonics + 1, 2):
+        phasor = sensitivity * 4 / (math.pi * k) * etf.MEAN_POWER * \
+            ladder_response(points, celsius, k * etf.FREQUENCY)[node]
+        row[2 * k], row[2 * k + 1] = phasor.imag, phasor.real
+    return row
+
+
+def write_inputs(directory, celsius=27, seed=SEED):
+    """Parameter and EMF files of a typical loop at a temperature, as plusargs."""
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    write_parameters(directory / "typical.params", TYPICAL)
+    write_emf(directory / "typical.emf", ladder_emf(celsius))
+    return [f"+model_params={directory / 'typical.params'}", f"+model_emf={directory / 'typical.emf'}",
+            f"+model_seed={seed}"]
+
+
+# ---------------------------------------------------------------------------
 # Temperature
 # ---------------------------------------------------------------------------
 

@@ -393,3 +393,22 @@ def test_bench_at_without_log_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF", "true")
     with pytest.raises(ModelError, match="wrote no model log"):
         model.bench_at(27, tmp_path / "out", ("precise_phase_deg",))
+
+
+# ---------------------------------------------------------------------------
+# Decimator bench inputs
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("celsius, lag, amplitude", [(27, 75.44, 80e-6), (125, 97.29, 54.6e-6)])
+def test_ladder_emf_fundamental(celsius, lag, amplitude):
+    found_amplitude, found_lag = model.emf_fundamental(model.ladder_emf(celsius))
+    assert found_lag == pytest.approx(lag, abs=0.01)
+    assert found_amplitude == pytest.approx(amplitude, rel=0.01)
+
+
+def test_write_inputs_plusargs(tmp_path):
+    arguments = model.write_inputs(tmp_path / "inputs", celsius=27, seed=7)
+    assert arguments == [f"+model_params={tmp_path / 'inputs' / 'typical.params'}",
+                         f"+model_emf={tmp_path / 'inputs' / 'typical.emf'}", "+model_seed=7"]
+    assert model.read_parameters(tmp_path / "inputs" / "typical.params") == pytest.approx(model.TYPICAL)
+    assert (tmp_path / "inputs" / "typical.emf").read_text().startswith(f"emf 1 {model.HARMONICS}\n")
