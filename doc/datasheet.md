@@ -1,0 +1,312 @@
+# MENTA Temperature-Sensor Readout
+
+## 1 Description
+
+MENTA reads out a thermal-diffusivity temperature sensor in SKY130. A CMOS
+driver switches the heater of an electrothermal filter (ETF) at 85 kHz, and
+the readout turns the phase of the thermopile signal into a bitstream through
+a first-order, single-bit phase-domain sigma-delta modulator. A sinc-squared
+decimator turns the bitstream into a 25-bit count at an oversampling ratio of
+64 (fast mode) or 4096 (precise mode). The ETF phase grows with temperature
+as T^0.9, about 0.23 degree per kelvin at 27 C.
+
+```
+            vdd_ext --2 ohm--1 nH--+-------------------- vdd (readout and driver)
+                                   |
+ drive -->[driver]--heat--> ETF heater (bench model)
+                          ETF thermopile (5 kohm) --tp/tn--> [gm]==> [chopper]==> [cint]
+                                                               ^           ^   rst    |
+                                            [bias]--vb*, vcmi--+   ck/ckb  |   [cmfb]-+--> vcmfb to gm
+                                                                           |          |
+                         ref_lo, ref_hi --> [refsel] <------- bit --- [comparator] <--+ strobe
+                                                                           |
+                                                         bit --> [menta_decimator] --> count, valid
+```
+
+A folded-cascode transconductor with a large pfet_01v8_lvt input pair and
+gain-boosted cascodes turns the thermopile voltage into a differential
+current. The chopper at its outputs demodulates that current with the
+reference chosen by the last bit, 45 degrees for bit 0 (ref_lo) and 112.5
+degrees for bit 1 (ref_hi), and the result is integrated on a 20 pF floating
+MIM capacitor whose common mode is held by switched-capacitor feedback. A
+StrongARM comparator samples the integrator once per drive period. The
+current into the integrator averages to (2/pi) Gm A sin(phi_etf - phi_ref),
+so the loop settles where the bit density mu gives
+
+    phi = 45 + 67.5 mu  (degrees)
+
+The transconductor's offset and flicker noise are chopped, because the
+chopper sits directly ahead of the capacitor.
+
+Each block is one hand-written SPICE subcircuit in ip/, listed below.
+menta_readout only connects them.
+
+| Block | Ports | Function |
+|---|---|---|
+| menta_bias | vdd vss en vbp vbpc vbnc vbn vcmi vcmo | beta-multiplier on res_high_po with start-up, cascode biases, vcmi near 0.4 V, vcmo = vdd/2 |
+| menta_driver | vdd vss en in heat | tapered CMOS inverter chain for the 1.6 kohm heater |
+| menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS and PMOS cascodes, drawn |
+| menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates, the reset switches to vcmo and their inverter, drawn |
+| menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves, drawn |
+| menta_cmfb | vdd vss outp outn vcmo vbn phi1 phi2 rst vcmfb | switched-capacitor common-mode feedback onto part of the folding sinks |
+| menta_comparator | vdd vss inp inn clk q qb | static preamplifier, StrongARM latch and SR latch |
+| menta_refsel | vdd vss ref_lo ref_hi bit ck ckb | kit standard cells, selects the chopper clock |
+| menta_readout | vdd vss en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level |
+| menta_decimator | strobe rst_n osr_sel bit_in count valid ready | sinc-squared decimator in SystemVerilog (rtl/) |
+
+## 2 Pins
+
+The readout's pins are listed below. Clocks are logic levels from 0 to vdd,
+with phases in degrees of the drive period (drive rising at 0).
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared with the heater through the package |
+| en | input | enables bias and heater driver, active high |
+| rst | input | ties the integrator plates to vcmo and precharges the CMFB, active high, released at the second strobe |
+| drive | input | 85 kHz heater clock, high from 0 to 180 degrees |
+| ref_lo | input | 45 degree reference, high from 135 to 315 degrees |
+| ref_hi | input | 112.5 degree reference, high from 202.5 to 22.5 degrees |
+| strobe | input | comparator clock, high from 258.75 to 303.75 degrees |
+| phi1, phi2 | input | CMFB clocks, phi2 high from 67.5 to 247.5 degrees, phi1 its complement with 20 ns gaps |
+| tp, tn | analog | thermopile, tn is held at vcmi |
+| heat | output | heater drive |
+| bit | output | modulator output, 1 selects ref_hi for the next period |
+
+The decimator menta_decimator (rtl/menta_decimator.sv) has the ports below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| strobe | input | 1 | comparator clock, the decimator acts on its falling edge |
+| rst_n | input | 1 | asynchronous reset, active low, clears every register and selects N = 64 |
+| osr_sel | input | 1 | N = 64 (0) or 4096 (1); a change is taken at the next falling edge of strobe, whose bit is dropped, and the conversion restarts |
+| bit_in | input | 1 | modulator bit, read at the falling edge of strobe |
+| count | output | 25 | sinc-squared count c, phi = 45 + 67.5 c / N^2, held until the next output |
+| valid | output | 1 | high from the second output after reset or a change of osr_sel |
+| ready | output | 1 | high for one strobe period after every output, the first included |
+
+The first output after a restart covers only half of the triangular window,
+so valid stays low on it. A conversion therefore takes 2N strobe periods
+after a restart and N periods after that: 1.5 ms and 0.75 ms in fast mode,
+96 ms and 48 ms in precise mode.
+
+## 3 Operating Conditions
+
+The readout is specified over the conditions below. The four corners of
+section 4 are the ends of these ranges.
+
+| Parameter | Range |
+|---|---|
+| supply vdd | 1.62 to 1.98 V |
+| temperature | -40 to 125 C |
+| drive frequency | 85 kHz (T = 11.765 us) |
+| heater | about 1.6 kohm, 1.0 mW at 1.8 V |
+| thermopile | 5 kohm, 160 uVpp at 1 mW and 27 C |
+| package supply | 2 ohm and 1 nH shared with the heater |
+| decimator clock | strobe, timed at up to 10 MHz by the flow of section 9 |
+
+## 4 Electrical Characteristics
+
+The figures below come from `signoff run signoff/menta.toml` in CI on a
+fresh clone of commit 6121f90, at the four corners tt (1.80 V, 27 C),
+ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
+In the source column, "extracted" means a transistor bench in ngspice with
+the drawn transconductor, chopper and integrating capacitor extracted and the
+other blocks as schematics, "model" the real-number model with parameters
+from block simulations of the same netlists at the same corner, and "RTL"
+and "flow" the decimator in Icarus and after the stock OpenROAD flow. Each
+figure is the worst over the corners or samples that its row names. The
+decimator rows of that run gave no value, because the bench's model inputs
+were missing, and come from `signoff sim signoff/menta.toml decimator` on
+commit 378dcac, which adds them. The transconductor noise is a .noise
+estimate, because ngspice has no periodic noise analysis.
+
+| Parameter | Conditions | Limit | Worst | Where | Source, bench |
+|---|---|---|---|---|---|
+| Readout error | 128 drive periods, typical | at most 1.2 deg | 0.20 deg | tt | extracted, loop |
+| Readout error | 128 drive periods, every corner | at most 2.0 deg | 0.27 deg | ss_cold | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 2.0 deg | 0.27 deg | tt | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 1.0 deg | 0.21 deg | ss_hot | extracted, loop |
+| Precise-mode error | OSR 4096, model minus ideal loop | at most 1.5 deg | 0.21 deg | ss_cold | model |
+| Precise-mode error with offsets | comparator +-2 mV, transconductor +-2.5 mV | at most 1.5 deg | 0.72 deg | ss_hot | model |
+| Precise-mode resolution | OSR 4096, rms of 32 conversions | at most 0.2 deg | 0.123 deg | ss_hot | model |
+| Fast-mode resolution (stretch) | OSR 64, rms of 32 conversions | at most 1.5 deg | 0.82 deg | ss_hot | model |
+| Model against transistors | corrected 128-period phase | at most 0.6 deg | 0.040 deg | ss_cold | model and extracted, loop |
+| Measured step against formula | (2/pi) Gm A (sin(phi - 45) + sin(112.5 - phi)) T / C | within 10% | 5.3% | ff_hot | extracted, loop |
+| Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.12 deg | all four | extracted, loop |
+| Readout power | heater excluded | at most 0.4 mW | 0.284 mW | tt | extracted, loop |
+| Transconductor input noise | 85 kHz | at most 15 nV/rtHz | 13.9 nV/rtHz | ss_hot | extracted, gm_noise |
+| Transconductor supply rejection | 85 kHz, input-referred, 10 samples | at least 75 dB | 88.1 dB | ss_cold | extracted, gm_psrr |
+| CMFB phase margin | | at least 60 deg | 79.0 deg | ss_cold | extracted, cmfb |
+| Gain-boost phase margin | from the overshoot of a 1 mV step | at least 45 deg | 48.9 deg | ss_cold | extracted, boost |
+| Bias start-up | from the end of a 50 us supply ramp | at most 20 us | 0 us | every corner | schematic, startup |
+| Transconductor time constant | Rout,diff x 20 pF | at least 10 ms | 46.4 ms | ss_cold | extracted, gm_op |
+| Transconductor delay | at 85 kHz, input pole included | at most 0.2 deg | 0.155 deg | ff_hot | extracted, gm_op |
+| Transconductor at low supply | ff_hot at 1.62 V | at least 10 ms, at most 0.2 deg | 33.3 ms, 0.157 deg | ff_hot | extracted, gm_op |
+| Output node capacitance | per transconductor output | at most 20 fF | 13.6 fF | ss_hot | extracted, gm_op |
+| Headroom | smallest VDS - VDSsat | at least 50 mV | 85 mV | ff_hot | extracted, gm_op |
+| Transconductor offset | 3 sigma of 30 samples | within 2.5 mV | 1.80 mV | tt | extracted, gm_offset |
+| Comparator offset | 3 sigma of 30 samples | within 2 mV | 1.51 mV | tt | schematic, comparator_offset |
+| Comparator kickback | decision-dependent, differential | at most 0.15 fC | 0.0002 fC | ss_cold | schematic, kickback |
+| Reference delay | ref_lo and ref_hi pin to chopper gate | at most 3 ns | 0.54 ns | ss_cold | schematic, refsel |
+| Start of the measurement | integrator within one step of threshold | at most 1 step | 0.31 | ss_hot | extracted, loop |
+| Start of the measurement | output common mode from vcmo | within 10 mV | 11.9 mV, missed | ff_hot | extracted, loop |
+| Integrator leak | decay of a differential step, clocked | at least 10 ms | 3.31 ms, missed | ff_hot | extracted, leak |
+| Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4533 | tt | extracted, known_answer |
+| Decimator bench | valid counts against a direct sum | 0 failures | 0 in 15 valid counts | | RTL, decimator |
+| Decimator reset | outputs X or Z after reset | 0 | 0 | | RTL, decimator |
+| Decimator layout | routing and antenna violations | 0 | 0 | | flow |
+| Decimator slack | slow and fast Liberty, 5% derate | at least 0 ns | 1.00 ns, 0.19 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
+
+Two rows are missed and stay open in signoff/pending. The integrator leaks
+with a time constant of 3.3 to 3.9 ms, because the chopper swaps its own
+node capacitance and that of the transconductor outputs at every reference
+edge and the CMFB refresh capacitors take charge once per period. Even with
+no transconductor capacitance at all, the chopper and the refresh would hold
+it near 8.6 ms (doc/notes/21, 47 and 48). The leak's cost is inside every
+error figure above. The output common mode at the first measured strobe is
+1.9 mV outside its band at ff_hot (doc/notes/22).
+
+## 5 Transfer Function and Sensitivity
+
+The bench ETF's phase at the thermopile radius s = 24 um is s sqrt(pi f / D),
+with D(300 K) = 0.89 cm2/s falling as T^-1.8, so the phase grows as T^0.9.
+It is 60.1, 75.4 and 97.3 degrees at -40, 27 and 125 C, and its slope at
+27 C is 0.9 phi / T, about 0.23 degree per kelvin.
+
+The loop does not read the phase linearly. Its two references weigh the
+signal by sin(phi - 45) and sin(112.5 - phi), so for a sinusoidal EMF the
+reading is
+
+    45 + 67.5 sin(phi - 45) / (sin(phi - 45) + sin(112.5 - phi))
+
+which equals phi at 45, 78.75 and 112.5 degrees and bends by up to 1.6
+degrees in between (+1.6 near 59 and -1.6 near 99 degrees). The heater's
+square-wave drive adds odd harmonics to the EMF, which move the reading
+further. Both belong to the sensor and the loop law, not to the circuit. A
+digital linearisation after the decimator, which this IP does not contain,
+must remove them together with the T^0.9 law. The readout error of section 4
+is taken against an ideal loop fed the same EMF, so neither enters it.
+
+![Sine non-linearity](img/nonlinearity.png)
+
+The plot gives the reading minus the ETF phase for the ideal loop on a
+sinusoid, for the ideal loop on the bench ETF, and for the model with the
+block parameters of the corner nearest each temperature (section 6).
+
+## 6 Reading Against Temperature
+
+The table below gives the model's reading from -40 to 125 C. Each point
+takes the block parameters of the corner nearest its temperature (ss_cold
+below -6.5 C, tt up to 76 C and ss_hot above) with the ETF at its own
+temperature, from `make datasheet` (python3 -m menta.datasheet sweep, which
+writes doc/model_sweep.csv) on the extracted core of commit 55df09f, whose
+circuits and model equal those of the CI run of section 4. The ideal reading
+is the ideal loop on the same EMF, and the difference is the readout error of
+the model.
+
+| Temperature | Corner | ETF phase | Ideal reading | Model reading, OSR 4096 | Model - ideal | rms, OSR 4096 | rms, OSR 64 |
+|---|---|---|---|---|---|---|---|
+| -40 C | ss_cold | 60.03 | 61.67 | 61.88 | +0.208 | 0.050 | 0.34 |
+| -20 C | ss_cold | 64.65 | 65.72 | 65.92 | +0.194 | 0.054 | 0.36 |
+| 0 C | tt | 69.23 | 69.71 | 69.89 | +0.182 | 0.048 | 0.32 |
+| 27 C | tt | 75.36 | 75.08 | 75.25 | +0.165 | 0.054 | 0.36 |
+| 50 C | tt | 80.53 | 79.70 | 79.85 | +0.150 | 0.060 | 0.41 |
+| 75 C | tt | 86.12 | 84.84 | 84.97 | +0.133 | 0.067 | 0.46 |
+| 100 C | ss_hot | 91.67 | 90.17 | 90.30 | +0.126 | 0.108 | 0.73 |
+| 125 C | ss_hot | 97.18 | 95.77 | 95.88 | +0.105 | 0.123 | 0.82 |
+
+All phases are in degrees. The reading rises by 34.0 degrees over the range,
+0.21 degree per kelvin on average, and the model's error stays between
++0.10 and +0.21 degree.
+
+![Reading against temperature](img/transfer.png)
+
+## 7 Resolution
+
+ngspice has no periodic noise analysis, so the resolution is an estimate.
+The model bench takes the transconductor's input noise density at 85 kHz from
+.noise on the extracted cell, adds the thermopile's 4kT x 5 kohm, and feeds
+the sum to the model as a seeded Gaussian charge of Gm sqrt(S T / 2) per
+period. The rms is taken over 32 conversions. The plot compares the model at
+OSR 64 and 4096 with the white-noise estimate sqrt(S / 2T) / ((2/pi) A
+(sin(phi - 45) + sin(112.5 - phi))) per period, whose variance sinc-squared
+decimation by N divides by 1.5 N.
+
+Resolution is worst at 125 C, where the EMF amplitude falls to 44 uV and the
+loop's gain, sin(phi - 45) + sin(112.5 - phi), is lowest. The thermopile alone
+sets a floor of about 0.063 degree rms there in precise mode.
+
+![Resolution against OSR](img/resolution.png)
+
+## 8 Power
+
+The supply power of the readout, heater excluded, is measured over the 128
+measured periods of the loop bench and listed below with the heater's own
+power from the same runs.
+
+| Corner | Readout | Heater |
+|---|---|---|
+| tt | 0.284 mW | 1.00 mW |
+| ss_cold | 0.186 mW | 0.81 mW |
+| ss_hot | 0.270 mW | 0.81 mW |
+| ff_hot | 0.532 mW | 1.21 mW |
+
+The transconductor's 80 uA tail and its cascode branches take most of the
+readout power. The heater power follows vdd^2 / (2 R) through the driver.
+
+## 9 Decimator
+
+menta_decimator is sinc-squared: two 25-bit integrators at the strobe rate
+and two combs at the output rate, with the output c = N^2 for an all-ones
+bitstream. Its self-checking testbench (benches/menta_decimator_tb.sv) runs
+it behind the real-number loop model and compares every valid count
+bit-exactly with a direct triangular-weight sum over the same bits, through
+a reset in mid-conversion and changes of osr_sel from 64 to 4096 and back
+at a non-zero count. A separate Icarus test holds and releases reset and
+counts outputs that are X or Z. Both run as the `decimator` bench.
+
+The decimator is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
+`make flow` (flow/config.mk and flow/menta_decimator.sdc), with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners both repaired and a
+5% early and late derate. strobe is timed at 100 ns, over a hundred times
+faster than the readout's 85 kHz. Inputs are timed from the rising edge of
+strobe to the falling edge that samples them, as the comparator drives
+bit_in. The results are listed below.
+
+| Figure | Value |
+|---|---|
+| cells after synthesis | 977, of which 141 flip-flops |
+| design area | 11,575 um2 at 53% utilisation, on a die of 152.6 x 152.6 um |
+| routing DRC and antenna violations | 0 |
+| worst slack, ss_100C_1v60 | +1.00 ns (hold), setup +13.2 ns |
+| worst slack, ff_n40C_1v95 | +0.19 ns (hold), setup +25.0 ns |
+
+The slack is read with one Liberty corner loaded at a time, from the final
+database and the flow's own parasitics (flow/corner_sta.tcl). The flow
+extracts one RC corner, so both timing runs use the same parasitics.
+
+## 10 Drawn Cells
+
+The transconductor, the chopper and the integrating capacitor are drawn by
+one gdstk script each in layout/, which reads every device's model, size and
+finger count from the cell's netlist in ip/. `make core-gds` draws them and
+runs DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and
+netgen) and the extraction through `signoff run signoff/menta_core.toml`.
+Every bench of the whole readout simulates the extracted netlists of these
+three cells. The other blocks are schematics with junction areas and
+estimated wire loads.
+
+The matching of each cell is listed below with its area.
+
+| Cell | Area | Matching |
+|---|---|---|
+| menta_gm | 44326 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node |
+| menta_chopper | 125 um2 | straight and crossed switch columns mirrored, so that both plates and both transconductor nodes see equal wiring |
+| menta_cint | 29309 um2 | 16 MIM units of 1.25 pF in an ABBA/BAAB common centroid of the two anti-parallel halves, inside a ring of 20 shorted dummy units |
+
+![menta_gm](img/menta_gm.png)
+
+![menta_chopper](img/menta_chopper.png)
+
+![menta_cint](img/menta_cint.png)
