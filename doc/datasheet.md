@@ -167,6 +167,13 @@ it near 8.6 ms (doc/notes/21, 47 and 48). The leak's cost is inside every
 error figure above. The output common mode at the first measured strobe is
 1.9 mV outside its band at ff_hot (doc/notes/22).
 
+![Loop bench at tt](img/loop_tt.png)
+
+The plot shows the integrator over four measured periods and the running
+density over the 128 measured periods of the loop bench at tt on the
+extracted core, from the record of the CI run of commit 13f9483, whose
+circuits equal those above (`python3 -m menta.plots`).
+
 ## 5 Transfer Function and Sensitivity
 
 The bench ETF's phase at the thermopile radius s = 24 um is s sqrt(pi f / D),
