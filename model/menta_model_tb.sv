@@ -41,8 +41,8 @@ module menta_model_tb;
     // -----------------------------------------------------------------------
     // Run control
     // -----------------------------------------------------------------------
-    // +model_conversions=N prints N valid counts of each decimator (the
-    // precise ones only with +model_fast_only absent). +model_periods=N with
+    // +model_conversions=N prints N valid counts of each decimator and ends
+    // once both precise ones have them. +model_periods=N with
     // +model_trace=FILE writes the strobe voltage and bit of both loops
     // instead, for N strobes.
     initial begin
