@@ -18,15 +18,13 @@ cells.
 ## 1 Results
 
 The specification's binding rows are listed below as run by `signoff run
-signoff/menta.toml` in CI on a fresh clone of commit 6121f90, at the four
+signoff/menta.toml` in CI on a fresh clone of commit be6d8fd, at the four
 corners tt, ss_cold, ss_hot and ff_hot. The transistor figures come from
 ngspice with the drawn transconductor, chopper and integrating capacitor
 extracted and the other blocks as schematics. The model figures come from the
 real-number model with parameters from block simulations of the same netlists
-at the same corner. The decimator rows of that run gave no value, because
-the bench's model inputs were missing. They come from `signoff sim
-signoff/menta.toml decimator` on commit 378dcac, which adds them. Section 4
-of the datasheet lists every row with its conditions.
+at the same corner. Section 4 of the datasheet lists every row with its
+conditions.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
@@ -134,15 +132,18 @@ chopper swaps at the transconductor outputs from 60 to 80 fF per node down to
 from the chopper's own nodes and the CMFB refresh capacitors, which would
 still hold tau near 8.6 ms with no transconductor capacitance at all. The
 loop with 1 mV more DC in the EMF moves the reading by -0.08 degree at
-ss_hot and -0.13 degree at ff_hot, where the design review allows 0.1. The
+ss_hot and -0.13 degree at ff_hot, where the design review allows 0.1
+(scratch runs of the extracted core of commit d91fb65, before the PMOS gain
+boost was sized for the crossed corners). The
 output common mode at the first measured strobe is 11.9 mV from vcmo at
 ff_hot, against 10 mV (doc/notes/22). The crossed corners are in
 doc/crossed_corners.md, and every crossing meets every row.
 
-CI took 2,367 s on eight cores in a fresh clone of commit 6121f90, over the
-specification's aim of 30 minutes. Eleven whole-circuit runs of the
-extracted core (four corners, three mismatch samples at tt, three at ss_hot
-and the known answer) each take 1,000 to 1,130 s of CPU with the cores
-shared, so they fill the eight cores twice. Looser tolerances and a shorter
-warm-up are kept, and trap integration, a looser chgtol, KLU and a longer
-maximum time step were tried and dropped (doc/notes/01).
+CI took 2,179 s on eight cores in a fresh clone of commit be6d8fd and 2,367 s
+on commit 6121f90, over the specification's aim of 30 minutes. Eleven
+whole-circuit runs of the extracted core (four corners, three mismatch
+samples at tt, three at ss_hot and the known answer) each take 780 to
+1,060 s of CPU with the cores shared, so they fill the eight cores twice.
+Looser tolerances and a shorter warm-up are kept, and trap integration, a
+looser chgtol, KLU and a longer maximum time step were tried and dropped
+(doc/notes/01).

@@ -108,7 +108,7 @@ section 4 are the ends of these ranges.
 ## 4 Electrical Characteristics
 
 The figures below come from `signoff run signoff/menta.toml` in CI on a
-fresh clone of commit 6121f90, at the four corners tt (1.80 V, 27 C),
+fresh clone of commit be6d8fd, at the four corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 In the source column, "extracted" means a transistor bench in ngspice with
 the drawn transconductor, chopper and integrating capacitor extracted and the
@@ -116,10 +116,8 @@ other blocks as schematics, "model" the real-number model with parameters
 from block simulations of the same netlists at the same corner, and "RTL"
 and "flow" the decimator in Icarus and after the stock OpenROAD flow. Each
 figure is the worst over the corners or samples that its row names. The
-decimator rows of that run gave no value, because the bench's model inputs
-were missing, and come from `signoff sim signoff/menta.toml decimator` on
-commit 378dcac, which adds them. The transconductor noise is a .noise
-estimate, because ngspice has no periodic noise analysis.
+transconductor noise is a .noise estimate, because ngspice has no periodic
+noise analysis.
 
 | Parameter | Conditions | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|---|

@@ -31,4 +31,4 @@ The mean EMF of the ETF comes within about 1 uV of its final value by 12 periods
 
 With these changes a whole-circuit run of the extracted core takes 1,000 to 1,130 s of CPU with eight runs sharing eight cores (1,570 to 1,840 s before). CI runs eleven of them (four corners, three mismatch samples at tt, three at ss_hot and the known answer), so they fill the eight cores twice, and CI took 2,420 s in a fresh clone of commit aa38c96 and 1,804 s in one of commit 62433c9 (loop runs of 744 to 860 s of CPU there), against the 30 minutes that the plan aims at. The run time of a loop varies by that much from one CI run to the next on this machine, so CI sits at the aim rather than inside it.
 
-The loop bench now also runs the real-number model on its own record, and its block decks add about 90 s of CPU to each run. A maximum time step of 80 ns instead of 40 ns was tried on the extracted core of commit ed0d15b (scratch runs, `signoff sim` at tt and ss_hot). It cut the CPU of the tt run from 660 to 478 s and moved its error from 0.2015 to 0.2056 degree, but at ss_hot two windows stepped against their bit (window 25 rose by 3.5 mV with bit 1), so the record was rejected and the bench keeps 40 ns. CI took 2,367 s in a fresh clone of commit 6121f90, with eight whole-circuit runs at 1,010 to 1,060 s of CPU in the first wave and the three ss_hot samples and the known answer in the second.
+The loop bench now also runs the real-number model on its own record, and its block decks add about 90 s of CPU to each run. A maximum time step of 80 ns instead of 40 ns was tried on the extracted core of commit ed0d15b (scratch runs, `signoff sim` at tt and ss_hot). It cut the CPU of the tt run from 660 to 478 s and moved its error from 0.2015 to 0.2056 degree, but at ss_hot two windows stepped against their bit (window 25 rose by 3.5 mV with bit 1), so the record was rejected and the bench keeps 40 ns. CI took 2,367 s in a fresh clone of commit 6121f90, with seven whole-circuit runs at 1,010 to 1,060 s of CPU in the first wave and the three ss_hot samples and the known answer in the second, and 2,179 s in one of commit be6d8fd, whose loop runs took 780 to 860 s of CPU.
