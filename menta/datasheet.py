@@ -85,6 +85,15 @@ def sine_law(phase):
     return 45.0 + 67.5 * low / (low + high)
 
 
+def save(figure, axis, xlabel, ylabel, path):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
 def plot_transfer(table, path):
     figure, axis = plt.subplots(figsize=(6.0, 3.6), dpi=80)
     fine = np.linspace(-40, 125, 67)
@@ -92,12 +101,7 @@ def plot_transfer(table, path):
               label="ETF phase, s sqrt(pi f / D)")
     axis.plot(table["temp_c"], table["precise_phase_deg"], "o-", ms=4, lw=1.0,
               label="model reading, OSR 4096")
-    axis.set_xlabel("temperature (C)")
-    axis.set_ylabel("phase (deg)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    save(figure, axis, "temperature (C)", "phase (deg)", path)
 
 
 def plot_nonlinearity(table, path):
@@ -109,12 +113,7 @@ def plot_nonlinearity(table, path):
               label="ideal loop, bench ETF")
     axis.plot(table["etf_phase_deg"], table["precise_phase_deg"] - table["etf_phase_deg"], "o", ms=4,
               label="model, OSR 4096")
-    axis.set_xlabel("ETF phase (deg)")
-    axis.set_ylabel("reading - ETF phase (deg)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    save(figure, axis, "ETF phase (deg)", "reading - ETF phase (deg)", path)
 
 
 def plot_resolution(table, path):
@@ -133,12 +132,7 @@ def plot_resolution(table, path):
         axis.loglog([64, 4096], [table["fast_rms_deg"][index], table["precise_rms_deg"][index]], "o",
                     color=line.get_color(), ms=5, label=f"model, {celsius:g} C")
     axis.axhline(0.2, color="0.3", lw=0.8, ls="--")
-    axis.set_xlabel("oversampling ratio N")
-    axis.set_ylabel("rms over 32 conversions (deg)")
-    axis.grid(alpha=0.3, which="both")
-    axis.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
+    save(figure, axis, "oversampling ratio N", "rms over 32 conversions (deg)", path)
 
 
 def plots(table_path, folder):
