@@ -277,7 +277,9 @@ The decimator is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
 5% early and late derate. strobe is timed at 100 ns, over a hundred times
 faster than the readout's 85 kHz. Inputs are timed from the rising edge of
 strobe to the falling edge that samples them, as the comparator drives
-bit_in. The results are listed below.
+bit_in. The results below come from `make flow` on commit 55df09f. The CI
+run of section 4 ran the same RTL and flow files and gave the same
+violations and slack.
 
 | Figure | Value |
 |---|---|
