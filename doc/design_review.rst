@@ -242,3 +242,87 @@ finding below is closed by the row or run named in its last column.
        prints model_gap_deg.
      - ``make`` in a fresh clone, which ends with the loop bench at tt and
        exits 0 once its rows are met.
+
+5 Review of the Plan for Chopping, the Temperature Output and the Drawn Readout
+================================================================================
+
+The plan's sections on system-level chopping, the temperature output and the
+drawn readout were reviewed before any design work on them. The fixes below
+are in the plan. None of these parts is built yet, so the last column names
+the row or run that is planned to cover each finding, and each stays listed
+in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - A chopped limit of 0.1 degree on the whole precise error fails at
+       every corner, because the error that follows the signal (lag, the
+       leak on the signal's own waveform) is +0.21 degree at ss_cold and
+       chopping cannot remove it. A 0.5 K limit on the temperature fails
+       the same way.
+     - serious
+     - The limit covers the offset share only: the largest distance of the
+       four 3-sigma offset cases from the chopped zero-offset reading. The
+       model's temperature error is printed and plotted.
+     - Planned: an offset-share row of the model bench at every corner.
+   * - C2
+     - Four more ff_hot runs, a fully extracted top after menta.toml and
+       leaves that make every run 1.4 times longer put CI near 82 minutes.
+     - serious
+     - The loop's own ff_hot run is the straight zero-DC case, the known
+       answer moves to the top, the configurations run side by side,
+       merged-finger netlists where needed, and one fully extracted run is
+       timed first.
+     - CI time printed for each configuration by ``make test``, at most 60
+       minutes on 8 cores.
+   * - C3
+     - The strobe edge that launches a new chop also samples bit, which is
+       still q XOR the old chop there. With K = 0 at N = 64 the count moves
+       by 1.05 degree at ss_hot.
+     - moderate
+     - At a toggle edge the decimator counts bit XOR 1, and K counts from
+       that edge.
+     - Planned: the decimator bench in chopped mode against a reference fed
+       the selects that the readout used.
+   * - C4
+     - Dropping K bits after each toggle removes 2KN of weight from every
+       window, so a count read as c / N^2 is low by 67.5 mu 2K / N (0.099
+       degree at N = 4096 and K = 4).
+     - moderate
+     - Normalise by N(N - 2K).
+     - Planned: the bit-exact temperature bench with K.
+   * - C5
+     - One count at N = 64 is 0.0165 degree (0.07 to 0.08 K), so a 0.02 K
+       law limit over both ratios can never pass.
+     - moderate
+     - 0.02 K at N = 4096 and 0.05 K at N = 64.
+     - Planned: the law rows of the temperature bench, one per ratio.
+   * - C6
+     - LVS refuses ideal elements, and ip/menta_readout.spice holds the
+       inter-block wire capacitors. With the top listed alone its schematic
+       also lacks the leaf subcircuits.
+     - moderate
+     - Wire loads in an include that only the benches read, and the leaves
+       listed as schematic-only cells of the top's configuration.
+     - Planned: LVS of menta_readout in its own configuration.
+   * - C7
+     - Decision-dependent kickback and latch hysteresis are not cancelled by
+       chopping, because q = 1 steps the integrator down in both states.
+     - minor
+     - The plan no longer claims them. The landed 0.0002 fC makes them
+       negligible.
+     - Row comparator_kickback (bench kickback, every corner).
+   * - C8
+     - The landed measurement rejects any window where bit 0 steps down,
+       which is every bit-0 window of the inverted state.
+     - minor
+     - The measurement is told the state and requires the opposite pairing
+       there, keeping the shifted-bit guard.
+     - Planned: tests/test_measure.py on synthetic inverted-state records.

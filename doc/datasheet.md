@@ -133,6 +133,7 @@ noise analysis.
 | Measured step against formula | (2/pi) Gm A (sin(phi - 45) + sin(112.5 - phi)) T / C | within 10% | 5.3% | ff_hot | extracted, loop |
 | Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.12 deg | all four | extracted, loop |
 | Readout power | heater excluded | at most 0.4 mW | 0.284 mW | tt | extracted, loop |
+| Readout power | heater excluded, every corner | | 0.532 mW | ff_hot | extracted, loop |
 | Transconductor input noise | 85 kHz | at most 15 nV/rtHz | 13.9 nV/rtHz | ss_hot | extracted, gm_noise |
 | Transconductor supply rejection | 85 kHz, input-referred, 10 samples | at least 75 dB | 88.1 dB | ss_cold | extracted, gm_psrr |
 | CMFB phase margin | | at least 60 deg | 79.0 deg | ss_cold | extracted, cmfb |
@@ -258,7 +259,11 @@ power from the same runs.
 | ff_hot | 0.532 mW | 1.21 mW |
 
 The transconductor's 80 uA tail and its cascode branches take most of the
-readout power. The heater power follows vdd^2 / (2 R) through the driver.
+readout power. The specification limits the power at the typical corner
+only. The largest figure is at ff_hot, because the bias core's current is
+proportional to absolute temperature over a resistor that is at its low
+corner there, and the supply is 10% higher. The heater power follows vdd^2 /
+(2 R) through the driver.
 
 ## 9 Decimator
 
