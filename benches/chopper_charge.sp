@@ -52,17 +52,24 @@ set num_threads = 1
 tran 0.5n 37u 0 5n
 
 * ck is low and settled at every whole period, with two periods between
-* the readings
-meas tran p_start find v(intp) at=11.765u
-meas tran n_start find v(intn) at=11.765u
-meas tran p_end   find v(intp) at=35.295u
-meas tran n_end   find v(intn) at=35.295u
-let charge_fc = abs((p_end - n_end) - (p_start - n_start))/2*20e-12*1e15
-echo "charge_fc = $&charge_fc"
+* the readings. The plate difference is found as one vector, because meas
+* keeps about 7 digits and two found values near vcmo would be quantised to
+* 0.1 uV. A failed meas keeps no value, so both readings start unset.
+let vd = v(intp) - v(intn)
+let d_start = 1e9
+let d_end   = 1e9
+meas tran d_start find vd at=11.765u
+meas tran d_end   find vd at=35.295u
+if (abs(d_start) gt 1) or (abs(d_end) gt 1)
+  echo "plate difference not found, no charge"
+else
+  let charge_fc = abs(d_end - d_start)/2*20e-12*1e15
+  echo "charge_fc = $&charge_fc"
 
-* signed, positive where the plate difference rises
-let inject_fc = ((p_end - n_end) - (p_start - n_start))/2*20e-12*1e15
-echo "inject_fc = $&inject_fc"
+  * signed, positive where the plate difference rises
+  let inject_fc = (d_end - d_start)/2*20e-12*1e15
+  echo "inject_fc = $&inject_fc"
+end
 .endc
 
 .end
