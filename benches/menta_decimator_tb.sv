@@ -8,7 +8,7 @@ module menta_decimator_tb;
 
     localparam int MAX_MESSAGES = 20;
 
-    logic        strobe, bit_out;
+    logic        strobe, bit_out, bit_in;
     logic        rst_n, osr_sel;
     logic [24:0] count;
     logic        valid, ready;
@@ -21,11 +21,16 @@ module menta_decimator_tb;
         .bit_out (bit_out)
     );
 
+    // full-scale runs in place of the model's bit
+    logic hold_active;
+    logic hold_value;
+    assign bit_in = hold_active ? hold_value : bit_out;
+
     menta_decimator dut (
         .strobe  (strobe),
         .rst_n   (rst_n),
         .osr_sel (osr_sel),
-        .bit_in  (bit_out),
+        .bit_in  (bit_in),
         .count   (count),
         .valid   (valid),
         .ready   (ready)
@@ -57,6 +62,8 @@ module menta_decimator_tb;
     int restarts_mid_window[2];
     int mode_changes;
     int dropped_ones;
+    int full_counts[2];
+    int empty_counts[2];
 
     task automatic fail(input string message);
         failures++;
@@ -109,6 +116,8 @@ module menta_decimator_tb;
                 fail($sformatf("valid %b, expected %b", valid, expect_valid));
             if (expect_valid && expect_ready) begin
                 counts_compared++;
+                full_counts[ratio == 4096]  += expect_count == ratio * ratio;
+                empty_counts[ratio == 4096] += expect_count == 0;
                 if (count !== expect_count)
                     fail($sformatf("count %0d, expected %0d (N = %0d, output %0d)",
                                    count, expect_count, ratio, outputs));
@@ -124,12 +133,12 @@ module menta_decimator_tb;
                 if (history.size() % ratio != 0 && expect_valid)
                     restarts_mid_window[osr_sel]++;
                 mode_changes++;
-                dropped_ones += bit_out === 1'b1;
+                dropped_ones += bit_in === 1'b1;
                 clear_reference(osr_sel);
             end else begin
-                if (bit_out !== 1'b0 && bit_out !== 1'b1)
-                    fail($sformatf("model bit %b", bit_out));
-                history.push_back(bit_out === 1'b1);
+                if (bit_in !== 1'b0 && bit_in !== 1'b1)
+                    fail($sformatf("model bit %b", bit_in));
+                history.push_back(bit_in === 1'b1);
                 expect_ready = history.size() % ratio == 0;
                 if (expect_ready) begin
                     outputs++;
@@ -161,15 +170,28 @@ module menta_decimator_tb;
         for (int tries = 0; tries < 64; tries++) begin
             @(posedge strobe);
             #(high_time / 2);
-            if (bit_out === 1'b1)
+            if (bit_in === 1'b1)
                 break;
         end
         osr_sel = new_mode;
     endtask
 
+    // A run of 3N bits holds one whole window of 2N - 1 bits at any phase.
+    // All ones give N * N, which needs every bit of the count at N = 4096.
+    task automatic hold_bit(input logic value);
+        int start;
+        start       = history.size();
+        hold_value  = value;
+        hold_active = 1'b1;
+        wait_bits(start + 3 * ratio);
+        hold_active = 1'b0;
+    endtask
+
     initial begin
-        rst_n   = 1'bx;
-        osr_sel = 1'b0;
+        rst_n       = 1'bx;
+        osr_sel     = 1'b0;
+        hold_active = 1'b0;
+        hold_value  = 1'b0;
 
         // power-up reset
         #1 rst_n = 1'b0;
@@ -189,10 +211,14 @@ module menta_decimator_tb;
         // N = 4096 to 64 mid-window
         wait_strobes(1);
         wait_bits(4 * 4096 + 1500);
+        hold_bit(1'b1);
+        hold_bit(1'b0);
         change_mode(1'b0);
 
         wait_strobes(1);
         wait_bits(6 * 64 + 5);
+        hold_bit(1'b1);
+        hold_bit(1'b0);
 
         // one more edge to check the last step
         @(negedge strobe);
@@ -211,6 +237,12 @@ module menta_decimator_tb;
             fail("no change from N = 64 to 4096 mid-window");
         if (restarts_mid_window[0] < 1)
             fail("no change from N = 4096 to 64 mid-window");
+        for (int mode = 0; mode < 2; mode++) begin
+            if (full_counts[mode] < 1)
+                fail($sformatf("no full-scale count at N = %0d", mode ? 4096 : 64));
+            if (empty_counts[mode] < 1)
+                fail($sformatf("no zero count at N = %0d", mode ? 4096 : 64));
+        end
         $display("mode changes dropping a bit of 1: %0d of %0d", dropped_ones, mode_changes);
         $display("strobes = %0d", strobes);
         $display("counts_compared = %0d", counts_compared);

@@ -27,7 +27,7 @@ BENCHES = [
      ["counts_compared", "failures"]),
     ("decimator_reset_tb", "menta_decimator_reset_tb",
      ["benches/menta_decimator_reset_tb.sv", RTL],
-     ["unknown_outputs"]),
+     ["samples", "unknown_outputs"]),
 ]
 
 
@@ -52,6 +52,8 @@ def parse_log(text, top, names):
         raise BenchError(f"{top}: the bench did not finish")
     if figures.get("counts_compared") == 0:
         raise BenchError(f"{top}: no count was compared")
+    if figures.get("samples") == 0:
+        raise BenchError(f"{top}: no output was sampled")
     return figures
 
 
@@ -113,8 +115,10 @@ def main(argv=None):
         print(f"decimator_bench: error: {error}", file=sys.stderr)
         return 1
 
-    for name in ("counts_compared", "failures", "unknown_outputs"):
-        print(f"{name} = {figures[name]}")
+    print(f"counts_compared = {figures['counts_compared']}")
+    print(f"failures = {figures['failures']}")
+    print(f"reset_samples = {figures['samples']}")
+    print(f"unknown_outputs = {figures['unknown_outputs']}")
     return 0
 
 
