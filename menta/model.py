@@ -41,7 +41,9 @@ SOURCE_RESISTANCE = 5000.0  # ohm, thermopile
 BOLTZMANN         = 1.380649e-23
 
 # Offsets at 3 sigma: the limits of the rows comparator_offset_3sigma and
-# gm_offset_3sigma in signoff/menta.toml, which hold every part to them.
+# gm_offset_3sigma in signoff/menta.toml, which are held at tt. They are used
+# at every corner, because the 3 sigma measured at the other corners lies
+# inside them (doc/notes/78).
 COMPARATOR_OFFSET_3SIGMA = 2e-3
 GM_OFFSET_3SIGMA         = 2.5e-3
 
