@@ -9,18 +9,18 @@
 * ---------------------------------------------------------------------------
 * The four gates are identical, so that their injected charge cancels between
 * the plates. The transconductor side of each gate is its source.
-xstraight_np  outp  ck    inp   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ lvt for mid-rail at ss_cold, Ron 14 kohm worst with the pfet
-xstraight_pp  outp  ckb   inp   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ lvt minimum length, carries the upper half of the window
-xstraight_nn  outn  ck    inn   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as straight_np
-xstraight_pn  outn  ckb   inn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as straight_pp
+xstraight_np  outp  ck    inp   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum lvt, the least charge swapped at each reference edge
+xstraight_pp  outp  ckb   inp   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ minimum lvt, carries the top of the window where the nfet is off
+xstraight_nn  outn  ck    inn   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_np
+xstraight_pn  outn  ckb   inn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_pp
 
 * ---------------------------------------------------------------------------
 * Crossed gates, on while ck is low
 * ---------------------------------------------------------------------------
-xcrossed_np   outn  ckb   inp   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as straight_np
-xcrossed_pp   outn  ck    inp   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as straight_pp
-xcrossed_nn   outp  ckb   inn   vss  sky130_fd_pr__nfet_01v8_lvt  w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58  ps=3.58  $ same as straight_np
-xcrossed_pn   outp  ck    inn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=2    l=0.35  ad=0.58   as=0.58   pd=4.58  ps=4.58  $ same as straight_pp
+xcrossed_np   outn  ckb   inp   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_np
+xcrossed_pp   outn  ck    inp   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_pp
+xcrossed_nn   outp  ckb   inn   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42 l=0.15  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_np
+xcrossed_pn   outp  ck    inn   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42 l=0.35  ad=0.1218 as=0.1218 pd=1.42  ps=1.42  $ same as straight_pp
 
 * ---------------------------------------------------------------------------
 * Integrator reset to vcmo

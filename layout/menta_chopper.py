@@ -187,7 +187,7 @@ def draw(path):
     bridge(cell, prows)
 
     # strips joined across the channel, and tracks between columns
-    sd_x = {}
+    sd_x, jogs = {}, {}
     for nrow, prow in zip(nrows, prows):
         for net, pnet, (a, b), (c, d) in zip(nrow["strips"], prow["strips"],
                                              nrow["sd"], prow["sd"]):
@@ -196,16 +196,18 @@ def draw(path):
             xn, xp = centre(a, b), centre(c, d)
             stub(cell, xn, nrow["sd_y"][1] - 0.1, y_jog + STUB)
             stub(cell, xp, y_jog - STUB, prow["sd_y"][0] + 0.1)
-            kit.box(cell, "met1", min(xn, xp) - STUB, y_jog - STUB,
-                    max(xn, xp) + STUB, y_jog + STUB)
+            jog = kit.box(cell, "met1", min(xn, xp) - STUB, y_jog - STUB,
+                          max(xn, xp) + STUB, y_jog + STUB)
             sd_x.setdefault(net, []).append(xn)
+            jogs.setdefault(net, jog)
     for net, y in y_sd.items():
         for x in sd_x[net]:
             via1(cell, x, y)
-        track(cell, y, sd_x[net])
-        kit.label(cell, net, "met2", centre(min(sd_x[net]), max(sd_x[net])), y)
+        rect = track(cell, y, sd_x[net])
+        kit.label(cell, net, "met2", centre(min(sd_x[net]), max(sd_x[net])), y,
+                  rect)
     for net in ("inp", "inn", "vcmo"):
-        kit.label(cell, net, "met1", sd_x[net][0], y_jog)
+        kit.label(cell, net, "met1", sd_x[net][0], y_jog, jogs[net])
 
     # gate channels
     n_pad = min(row["bbox"][1] for row in nrows)
