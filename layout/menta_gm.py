@@ -40,7 +40,8 @@ STRIP_TO_ROW = 0.75     # tap strip to the next diffusion
 ROW_GAP = STRIP_GAP + sky130.TAP_WIDTH + STRIP_TO_ROW
 SIDE_START = 14.5       # centre line to the rows of one half
 RING_MARGIN = 1.5       # drawn rows to the inner edge of a tap ring
-PAIR_MARGIN = 1.0       # keeps the centre of the pair within 15 um of a tap
+PAIR_MARGIN = 1.0       # pair row to the sides of its ring
+PAIR_COLUMN_GAP = 0.5   # pair diffusion to its centre tap column
 REGION_GAP = 2.5        # between tap rings
 NARROW_PITCH = 0.6      # met2 tracks across a diffusion too narrow for two
 BELOW_GAP = 0.5         # diffusion to the first track below it
@@ -137,7 +138,7 @@ class Layout:
 
     def row(self, model, w, l, fingers, strips, x, y, mirror=False,
             track_order=None, tracks_at="middle", short_straps=True,
-            pitch=TRACK_PITCH):
+            pitch=TRACK_PITCH, common_span=False):
         """One finger row; fingers are device names, strips their nets.
 
         A dummy finger must sit between two strips of one net, and its gate
@@ -150,6 +151,9 @@ class Layout:
         Tracks that do not fit across the diffusion are placed below it,
         nearest net first, with the met1 strips extended down to them. The
         row is then raised so that y stays its lower edge.
+
+        With common_span, every source/drain track runs over the same x
+        range, so that nets of a matched pair see equal wiring.
         """
         if len(strips) != len(fingers) + 1:
             raise SystemExit("strip count does not match the fingers")
@@ -185,6 +189,11 @@ class Layout:
         y0, y1 = shape["diff"][1], shape["diff"][3]
         middle = (y0 + y1) / 2
         strip_track = [None] * len(strips)
+        span = None
+        if common_span:
+            ends = [(a + b) / 2 for a, b in shape["sd"]] + \
+                [self.trunk(net) for net in nets]
+            span = (min(ends), max(ends))
         for i, net in enumerate(nets):
             if below:
                 ty = snap(y0 - BELOW_GAP - i * pitch)
@@ -198,7 +207,7 @@ class Layout:
                   if n == net]
             for sx in xs:
                 via1(self.cell, sx, ty)
-            self.track(net, xs, ty)
+            self.track(net, xs, ty, span)
             for k, n in enumerate(strips):
                 if n == net:
                     strip_track[k] = ty
@@ -264,10 +273,11 @@ class Layout:
         for (a, b), ty in spans:
             box(self.cell, "met1", a, ty - STRAP_HALF, b, ty + STRAP_HALF)
 
-    def track(self, net, xs, ty):
+    def track(self, net, xs, ty, span=None):
         tx = self.trunk(net)
-        lo = min(xs + [tx]) - 0.2
-        hi = max(xs + [tx]) + 0.2
+        ends = xs + [tx] + list(span or [])
+        lo = min(ends) - 0.2
+        hi = max(ends) + 0.2
         box(self.cell, "met2", lo, ty - TRACK / 2, hi, ty + TRACK / 2)
         via2(self.cell, tx, ty)
         self.trunk_y.setdefault(net, []).append(ty)
@@ -312,6 +322,24 @@ def tap_strip(cell, x0, x1, y, kind):
         box(cell, "mcon", v, mid - half, v + sky130.CUT, mid + half)
     box(cell, "li", x0 + 0.06, mid - half, x1 - 0.06, mid + half)
     box(cell, "met1", x0 + 0.03, mid - 0.115, x1 - 0.03, mid + 0.115)
+
+
+def tap_column(cell, x, y0, y1, kind):
+    """Vertical tap centred on x from y0 to y1, on met1."""
+    t = sky130.TAP_WIDTH
+    x0 = snap(x - t / 2)
+    box(cell, "tap", x0, y0, x0 + t, y1)
+    implant = "nsdm" if kind == "n" else "psdm"
+    box(cell, implant, x0 - sky130.IMPLANT, y0 - sky130.IMPLANT,
+        x0 + t + sky130.IMPLANT, y1 + sky130.IMPLANT)
+    mid = snap(x0 + t / 2)
+    half = sky130.CUT / 2
+    for v in sky130.cuts(y0 + 0.45, y1 - 0.45, sky130.LICON_SPACE):
+        box(cell, "licon", mid - half, v, mid + half, v + sky130.CUT)
+    for v in sky130.cuts(y0 + 0.45, y1 - 0.45, sky130.MCON_SPACE):
+        box(cell, "mcon", mid - half, v, mid + half, v + sky130.CUT)
+    box(cell, "li", mid - half, y0 + 0.06, mid + half, y1 - 0.06)
+    box(cell, "met1", mid - 0.115, y0 + 0.03, mid + 0.115, y1 - 0.03)
 
 
 def width_of(l, count):
@@ -397,10 +425,12 @@ def draw(devices):
         strips.append(snap(top + STRIP_GAP))
         return top + ROW_GAP
 
-    def centre_row(name, fingers, strips, y):
+    def centre_row(name, fingers, strips, y, x=None, **options):
         model, w, l, nf = size(name)
         width = width_of(l, len(fingers))
-        return lay.row(model, w, l, fingers, strips, -width / 2, y)
+        if x is None:
+            x = -width / 2
+        return lay.row(model, w, l, fingers, strips, x, y, **options)
 
     def region_ring(boxes, bottom, top, kind, net, strip_ys):
         """Tap ring around a region of rows, tied to net, with its tap strips."""
@@ -414,15 +444,19 @@ def draw(devices):
             tap_strip(cell, outer[0], outer[2], sy, kind)
         return ring
 
-    def abba_row(name_a, name_b, drain_a, drain_b, source, y):
+    def abba_units(name_a, name_b, drain_a, drain_b, source, units):
         """ABBA units of two fingers sharing a drain, a dummy at each end."""
-        nf = size(name_a)[3]
         fingers, strips = ["dummy"], [source, source]
-        for unit in ("ABBA" * nf)[:nf]:
+        for unit in ("ABBA" * units)[:units]:
             name, drain = (name_a, drain_a) if unit == "A" else (name_b, drain_b)
             fingers += [name, name]
             strips += [drain, source]
-        return centre_row(name_a, fingers + ["dummy"], strips + [source], y)
+        return fingers + ["dummy"], strips + [source]
+
+    def abba_row(name_a, name_b, drain_a, drain_b, source, y, **options):
+        fingers, strips = abba_units(name_a, name_b, drain_a, drain_b, source,
+                                     size(name_a)[3])
+        return centre_row(name_a, fingers, strips, y, **options)
 
     def single_row(name, outer, inner, y):
         """One device with a dummy at each end, inner and outer strips alternating."""
@@ -457,30 +491,40 @@ def draw(devices):
     nf = size("pair_p")[3]
     if nf % 4:
         raise SystemExit("the pair needs a multiple of four fingers a side")
-    pair = abba_row("pair_p", "pair_n", "fold_n", "fold_p", "tail", y)
-    pair_ring = (pair["bbox"][0] - PAIR_MARGIN - 0.29, pair["bbox"][1] - RING_MARGIN - 0.29,
-                 pair["bbox"][2] + PAIR_MARGIN + 0.29, pair["top"] + RING_MARGIN + 0.29)
+    # Each half of the row is ABBAABBA, on either side of a tap column on
+    # the centre line that keeps every diffusion within the latch-up
+    # distance of an n-tap.
+    fingers, strips = abba_units("pair_p", "pair_n", "fold_n", "fold_p", "tail",
+                                 nf // 2)
+    width = width_of(size("pair_p")[2], len(fingers))
+    half = PAIR_COLUMN_GAP + sky130.TAP_WIDTH / 2
+    order = ["tail", "fold_n", "fold_p"]
+    halves = [centre_row("pair_p", fingers, strips, y, x=x, track_order=order)
+              for x in (-half - width, half)]
+    bounds = [row["bbox"] for row in halves]
+    pair_ring = (min(b[0] for b in bounds) - PAIR_MARGIN - 0.29,
+                 min(b[1] for b in bounds) - RING_MARGIN - 0.29,
+                 max(b[2] for b in bounds) + PAIR_MARGIN + 0.29,
+                 max(row["top"] for row in halves) + RING_MARGIN + 0.29)
     ring_pair = tap_ring(cell, *pair_ring, "n")
+    tap_column(cell, 0.0, pair_ring[1], pair_ring[3], "n")
     lay.ring_tie(ring_pair, "tail")
 
     # ---- NMOS rows in a substrate ring
     y = ring_pair["bbox"][3] + REGION_GAP + 0.29 + RING_MARGIN
     nmos_bottom = y
 
-    # folding sinks, units of two fingers sharing a drain, ABAB
-    gates_a = [("sink_p", "sink_p"), ("sink_p", "sink_cmfb_p"),
-               ("sink_p", "sink_p"), ("sink_cmfb_p", "sink_p"),
-               ("sink_cmfb_p", "sink_p")]
+    # Folding sinks in units of two fingers sharing a drain, ordered
+    # ABBAABBAAB. Ten units cannot share one centroid, so the halves lie 0.4
+    # finger apart. The CMFB fingers are placed so that the sink and CMFB
+    # shares each lie within 0.7 finger of their partner.
+    drains = ["fold_p" if unit == "A" else "fold_n" for unit in "ABBAABBAAB"]
+    cmfb = {1, 9, 17, 5, 11, 13}
     fingers, strips = ["dummy"], ["vss", "vss"]
-    for k in range(10):
-        if k % 2 == 0:
-            pair_names = gates_a[k // 2]
-            drain = "fold_p"
-        else:
-            a = gates_a[(9 - k) // 2]
-            pair_names = tuple(n.replace("_p", "_n") for n in a[::-1])
-            drain = "fold_n"
-        fingers += list(pair_names)
+    for k, drain in enumerate(drains):
+        half = drain[-2:]
+        fingers += [f"sink_cmfb{half}" if 2 * k + i in cmfb else f"sink{half}"
+                    for i in range(2)]
         strips += [drain, "vss"]
     fingers.append("dummy")
     strips.append("vss")
@@ -570,7 +614,11 @@ def draw(devices):
     # PMOS loads, ABBA units of two fingers sharing a drain
     if size("load_p")[3] % 2:
         raise SystemExit("the loads need an even finger count")
-    loads = abba_row("load_p", "load_n", "load_p", "load_n", "vdd", y)
+    # Both load tracks span the row with vdd between them, because each
+    # load node sits inside a PMOS boost loop and must carry equal wiring.
+    loads = abba_row("load_p", "load_n", "load_p", "load_n", "vdd", y,
+                     track_order=["load_p", "vdd", "load_n"], common_span=True,
+                     pitch=2 * TRACK_PITCH)
     y = after(loads["top"], pmos_strips)
 
     tcas = single_row("tail_cascode", "tail_source", "tail", y)
