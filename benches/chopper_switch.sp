@@ -33,8 +33,8 @@ set num_threads = 1
 * straight switches
 dc vlevel -0.4 0.35 5m
 let level = v(inp)
-let ron_straight_p_kohm = vecmax(drop/(-i(vplate_p)))/1e3
-let ron_straight_n_kohm = vecmax(drop/(-i(vplate_n)))/1e3
+let ron_straight_p_kohm = vecmax(drop/abs(i(vplate_p)))/1e3
+let ron_straight_n_kohm = vecmax(drop/abs(i(vplate_n)))/1e3
 let level_lo = vecmin(level)
 let level_hi = vecmax(level)
 print level_lo level_hi ron_straight_p_kohm ron_straight_n_kohm
@@ -43,19 +43,24 @@ print level_lo level_hi ron_straight_p_kohm ron_straight_n_kohm
 alter vck dc = 0
 alter vckb dc = $&supply
 dc vlevel -0.4 0.35 5m
-let ron_crossed_p_kohm = vecmax(drop/(-i(vplate_n)))/1e3
-let ron_crossed_n_kohm = vecmax(drop/(-i(vplate_p)))/1e3
+let ron_crossed_p_kohm = vecmax(drop/abs(i(vplate_n)))/1e3
+let ron_crossed_n_kohm = vecmax(drop/abs(i(vplate_p)))/1e3
 print ron_crossed_p_kohm ron_crossed_n_kohm
 
-* reset, over the window and at vdd/2
+* Reset, over the window and at vdd/2. The clock switches see no voltage,
+* because one pair of them is on in either clock state, and vcmo sits 1 mV
+* below the plates.
 alter vckb dc = 0
 alter vrst dc = $&supply
+alter vplate_p dc = 0
+alter vplate_n dc = 0
+alter vcommon dc = -$&drop
 dc vlevel -0.4 0.35 5m
-let ron_reset_p_kohm = vecmax(drop/(-i(vplate_p)))/1e3
-let ron_reset_n_kohm = vecmax(drop/(-i(vplate_n)))/1e3
+let ron_reset_p_kohm = vecmax(drop/abs(i(vplate_p)))/1e3
+let ron_reset_n_kohm = vecmax(drop/abs(i(vplate_n)))/1e3
 print ron_reset_p_kohm ron_reset_n_kohm
 dc vlevel 0 0 1
-let ron_reset_mid_kohm = drop/(-i(vplate_p))/1e3
+let ron_reset_mid_kohm = drop/abs(i(vplate_p))/1e3
 print ron_reset_mid_kohm
 .endc
 .end

@@ -46,7 +46,7 @@ menta_readout only connects them.
 | menta_bias | vdd vss en vbp vbpc vbnc vbn vcmi vcmo | beta-multiplier on res_high_po with start-up, cascode biases, vcmi near 0.4 V, vcmo = vdd/2 |
 | menta_driver | vdd vss en in heat | tapered CMOS inverter chain for the 1.6 kohm heater |
 | menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS and PMOS cascodes, drawn |
-| menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates, the reset switches to vcmo and their inverter, drawn |
+| menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates of minimum devices, the reset switches to vcmo and their inverter, drawn |
 | menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves, drawn |
 | menta_cmfb | vdd vss outp outn vcmo vbn phi1 phi2 rst vcmfb | switched-capacitor common-mode feedback onto part of the folding sinks |
 | menta_comparator | vdd vss inp inn clk q qb | static preamplifier, StrongARM latch and SR latch |
@@ -308,7 +308,7 @@ The matching of each cell is listed below with its area.
 
 | Cell | Area | Matching |
 |---|---|---|
-| menta_gm | 44326 um2 | input pair in 16 fingers each, ABBA common centroid with dummies, in its own n-well tied to the tail; sinks and PMOS loads interdigitated with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node |
+| menta_gm | 44326 um2 | input pair in 16 fingers each, two ABBA common-centroid halves with dummies either side of an n-tap column, in its own n-well tied to the tail; sinks in ABBA units and PMOS loads in ABBA units with equal tracks, with dummies; cascodes and boost devices mirrored about the centre line, each PMOS cascode in its own n-well tied to its load node |
 | menta_chopper | 125 um2 | straight and crossed switch columns mirrored, so that both plates and both transconductor nodes see equal wiring |
 | menta_cint | 29309 um2 | 16 MIM units of 1.25 pF in an ABBA/BAAB common centroid of the two anti-parallel halves, inside a ring of 20 shorted dummy units |
 
