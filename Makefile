@@ -97,7 +97,7 @@ CROSSED := ff_cold_hv,ff_hot_lv,ss_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold
 
 crossed: etf gds
 	$(SIGNOFF) sim benches/crossed.toml startup gm_op boost cmfb kickback refsel \
-	  chopper_charge --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
+	  chopper_charge chopper_switch --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 # ---------------------------------------------------------------------------
 # Decimator through the stock sky130_fd_sc_hd flow

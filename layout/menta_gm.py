@@ -489,8 +489,8 @@ def draw(devices):
     # ABBA units of two fingers sharing a drain, sources on the tail
     y = 0.0
     nf = size("pair_p")[3]
-    if nf % 4:
-        raise SystemExit("the pair needs a multiple of four fingers a side")
+    if nf % 8:
+        raise SystemExit("the pair needs a multiple of eight fingers a side")
     # Each half of the row is ABBAABBA, on either side of a tap column on
     # the centre line that keeps every diffusion within the latch-up
     # distance of an n-tap.
