@@ -35,11 +35,11 @@ The table below gives the range of each block's figures over the eleven crossing
 | menta_cmfb | cmfb | pm_deg | at least 60 degrees | 82.1 to 88.9 | met |
 | menta_comparator | kickback | kickback_fc | at most 0.15 fC | 0.00002 to 0.0007 | met |
 | menta_comparator | kickback | decision_ns | | 0.65 to 1.61 | |
-| menta_refsel | refsel | delay_lo_ns, delay_hi_ns | at most 3 ns | 0.20 to 0.54 | met |
+| menta_refsel | refsel | delay_lo_ns, delay_hi_ns | at most 3 ns | 0.18 to 0.50 | met |
 | menta_chopper | chopper_charge | charge_fc | at most 0.15 fC | 0 to 0.001 | met |
 | menta_chopper | chopper_switch | largest on-resistance of a chopper gate over the output window | | 11.1 to 39.2 kohm | |
 
-The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator with the chopper and capacitor as schematics, which do not bear on those figures. The bias runs used the final bias generator. The chopper_charge row predates the minimum chopper gates of doc/notes/85 and was not run again at the crossings; chopper_switch was run on the extracted chopper with those gates.
+The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator. The bias runs used the final bias generator. The chopper_charge, chopper_switch, refsel and kickback rows were run again on the extracted chopper and capacitor, with the minimum gates of doc/notes/85, and only the refsel range moved (0.20 to 0.54 ns before).
 
 ## 3 Transconductor
 
