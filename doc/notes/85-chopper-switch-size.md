@@ -40,4 +40,4 @@ The table below gives the chopper's figures with the kept design, on the extract
 | refsel.delay_lo_ns, delay_hi_ns | at most 3 | ss_cold | | 0.50, 0.47 |
 | kickback.kickback_fc | at most 0.15 | tt | | 0.0001 |
 
-The leak runs above used the transconductor layout before note 86. With notes 86 and 87 drawn, leak reads 4.65 ms at tt and 3.97 ms at ff_hot, the same to 0.01 ms. leak_tau stays missed. The transconductor's 13.6 fF per output alone bounds the time constant at T C / (2 x 13.6 fF), 8.65 ms for 20 pF, and the CMFB refresh takes its share once per period, so no chopper reaches 10 ms. chopper_charge reads the difference of four `meas find` values, so its figures are quantised to about 0.001 fC.
+The leak runs above used the transconductor layout before note 86. With notes 86 and 87 drawn, leak reads 4.65 ms at tt and 3.97 ms at ff_hot, the same to 0.01 ms. leak_tau stays missed. The transconductor's 13.6 fF per output alone bounds the time constant at T C / (2 x 13.6 fF), 8.65 ms for 20 pF, and the CMFB refresh takes its share once per period, so no chopper reaches 10 ms. At the eleven crossings on the extracted chopper, chopper_charge reads 0 to 0.001 fC, refsel 0.18 to 0.50 ns and kickback 0.00002 to 0.0007 fC (doc/crossed_corners.md). chopper_charge reads the difference of four `meas find` values, so its figures are quantised to about 0.001 fC.
