@@ -10,12 +10,14 @@
 * The integrator rests at the comparator threshold, and every integrator leak
 * turns that threshold into an error, so the offset is set by a large pair
 * ahead of the latch. The tail copies (vdd - vgs) / r_ref, so the drop on the
-* equal load resistors, and with it the gain, follows the supply.
+* equal load resistors, and with it the gain, follows the supply. The pair is
+* lvt, so the tail keeps its saturation at ss_cold with the inputs 80 mV
+* below vcmo, as they are for a few periods after reset.
 xpre_ref      pre_ref   vdd       vss       sky130_fd_pr__res_high_po  w=0.35 l=260  $ about 300 kohm, 3.5 uA at tt
-xpre_diode    pre_ref   pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=4  l=4  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ mirror reference
-xpre_tail     pre_tail  pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ twice the reference, 7 uA at tt
-xpre_p        pre_n     inp       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ 200 um2 for about 0.4 mV offset sigma, weak inversion for gain
-xpre_n        pre_p     inn       pre_tail  vss  sky130_fd_pr__nfet_01v8  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ matched to pre_p
+xpre_diode    pre_ref   pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=4  ad=2.32  as=2.32  pd=16.58 ps=16.58  $ mirror reference
+xpre_tail     pre_tail  pre_ref   vss  vss  sky130_fd_pr__nfet_01v8  w=16 l=4  ad=4.64  as=4.64  pd=32.58 ps=32.58  $ twice the reference, 7 uA at tt, wide for a VDSsat near 90 mV at ss_cold
+xpre_p        pre_n     inp       pre_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ 200 um2 for about 0.4 mV offset sigma, weak inversion for gain, lvt to lift the tail
+xpre_n        pre_p     inn       pre_tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=50  l=4  ad=14.5  as=14.5  pd=100.58  ps=100.58  $ matched to pre_p
 xpre_load_p   pre_p     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ about 150 kohm, 0.53 V drop and a gain of 11 at tt
 xpre_load_n   pre_n     vdd       vss       sky130_fd_pr__res_high_po  w=0.69 l=260  $ matched to pre_load_p
 
