@@ -96,7 +96,7 @@ datasheet: etf gds
 CROSSED := ff_cold_hv,ff_hot_lv,ss_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 
 crossed: etf gds
-	$(SIGNOFF) sim benches/crossed.toml startup gm_op boost cmfb kickback refsel \
+	$(SIGNOFF) sim benches/crossed.toml startup gm_op bias_op boost cmfb kickback comparator_op refsel \
 	  chopper_charge --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 # ---------------------------------------------------------------------------

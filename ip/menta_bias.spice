@@ -100,8 +100,8 @@ xdivider_res_bottom  half_vdd      divider_low  vss  sky130_fd_pr__res_high_po  
 * PMOS output device runs at the density of the mirror, so the buffer has no
 * systematic offset.
 xbuffer_tail    buffer_tail   vbn_ref       vss                         vss                        sky130_fd_pr__nfet_01v8      w=4.543 l=8 nf=1 ad=1.318 as=1.318 pd=9.667 ps=9.667  $ half a vbn unit
-xbuffer_in_fb   buffer_diode  vcmo          buffer_tail                 vss                        sky130_fd_pr__nfet_01v8_lvt  w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ gm/ID 20.49 at 1.25 uA
-xbuffer_in_ref  buffer_first  half_vdd      buffer_tail                 vss                        sky130_fd_pr__nfet_01v8_lvt  w=6 l=2 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ gm/ID 20.49 at 1.25 uA
+xbuffer_in_fb   buffer_diode  vcmo          buffer_tail                 vss                        sky130_fd_pr__nfet_01v8_lvt  w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ weak inversion, wide so that the tail keeps its headroom at ss_hot with low resistors
+xbuffer_in_ref  buffer_first  half_vdd      buffer_tail                 vss                        sky130_fd_pr__nfet_01v8_lvt  w=12 l=2 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ weak inversion, wide so that the tail keeps its headroom at ss_hot with low resistors
 xbuffer_load    buffer_diode  buffer_diode  vdd                         vdd                        sky130_fd_pr__pfet_01v8_lvt  w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ gm/ID 9.36 at 1.25 uA
 xbuffer_mirror  buffer_first  buffer_diode  vdd                         vdd                        sky130_fd_pr__pfet_01v8_lvt  w=3.2 l=2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98  $ gm/ID 9.36 at 1.25 uA
 xbuffer_drive   vcmo          buffer_first  vdd                         vdd                        sky130_fd_pr__pfet_01v8_lvt  w=25.6 l=2 nf=1 ad=7.424 as=7.424 pd=51.78 ps=51.78  $ eight mirror units, 10 uA

@@ -27,18 +27,20 @@ The table below gives the range of each block's figures over the eleven crossing
 | Block | Bench | Figure | Row | Range over the crossings | Result |
 |---|---|---|---|---|---|
 | menta_bias | startup | settle_us | at most 20 us | 0 at every crossing, with 68.6 to 115.5 mV on the core resistor (band 50 to 200 mV) | met |
+| menta_bias | bias_op | vds_margin_min_mv | at least 50 mV | 73.4 to 301 | met |
 | menta_gm | gm_op | tau_ms | at least 10 ms | 14.1 to 132.8 | met |
 | menta_gm | gm_op | phase_deg | at most 0.2 degree | 0.121 to 0.1951 | met |
 | menta_gm | gm_op | vds_margin_min_mv | at least 50 mV | 76.7 to 251 | met |
 | menta_gm | gm_op | cout_ff | at most 20 fF | 8.99 to 19.14 | met |
 | menta_gm | boost | boost_pm_deg | at least 45 degrees | 48.4 to 65.4 | met |
 | menta_cmfb | cmfb | pm_deg | at least 60 degrees | 82.1 to 88.9 | met |
+| menta_comparator | comparator_op | vds_margin_min_mv | at least 50 mV | 83.2 to 296 | met |
 | menta_comparator | kickback | kickback_fc | at most 0.15 fC | 0.00002 to 0.0007 | met |
 | menta_comparator | kickback | decision_ns | | 0.65 to 1.61 | |
 | menta_refsel | refsel | delay_lo_ns, delay_hi_ns | at most 3 ns | 0.20 to 0.54 | met |
 | menta_chopper | chopper_charge | charge_fc | at most 0.15 fC | 0 to 0.001 | met |
 
-The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator with the chopper and capacitor as schematics, which do not bear on those figures. The bias runs used the final bias generator.
+The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator with the chopper and capacitor as schematics, which do not bear on those figures. The bias runs used the final bias generator. The headroom runs of the bias and the comparator (bias_op, comparator_op) used the lvt preamplifier pair of doc/notes/81 and the wider vcmo buffer pair of doc/notes/82. The kickback and cmfb rows predate both, and the cmfb row also predates the p-well of doc/notes/80.
 
 ## 3 Transconductor
 
