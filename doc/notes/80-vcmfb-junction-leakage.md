@@ -37,3 +37,5 @@ The table below gives the loop figures from `signoff sim signoff/menta.toml loop
 | density | 0.4488 | 0.2505 | 0.7551 | 0.7548 |
 
 Before the change the same bench read 11.9 mV at ff_hot. The cmfb bench reads 82.0, 79.2, 80.4 and 82.2 degrees of phase margin at tt, ss_cold, ss_hot and ff_hot (82.2 degrees at ff_hot before the change).
+
+With the wider vcmo buffer pair of doc/notes/82 the loop was run again at ss_cold and ff_hot. ss_cold read the same figures within the last digit (cm_first_mv -5.14, error_deg 0.2425, power_mw 0.186). ff_hot read cm_first_mv -3.30, error_deg 0.141, model_gap_deg 0.027 and power_mw 0.531, with the other figures unchanged.
