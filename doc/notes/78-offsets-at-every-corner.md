@@ -12,3 +12,13 @@ The table below gives 3 sigma about the mean of 30 samples, lower and upper, in 
 | ff_hot | -1.64, +1.67 | -1.80, +1.73 |
 
 Every corner lies inside the tt limits, by 0.29 mV for the comparator (ss_hot) and 0.67 mV for the transconductor (ss_cold). The comparator bench finds its threshold to 98 uV. The model keeps the tt limits at every corner, which overstates the offsets everywhere, and the row's about text says so. Taking each corner's own offsets would add 30 samples of both benches to every corner of the model, about 10 minutes of one core per corner for the comparator alone, and would use a smaller offset than the limit that the design is held to.
+
+The comparator's preamplifier pair then became nfet_01v8_lvt with a wider tail (note 81), and its offset was run again at the other corners on the merged design (`signoff sim signoff/menta.toml comparator_offset --corner ss_cold,ss_hot,ff_hot --samples 30`, schematic). The table below gives 3 sigma about the mean, lower and upper, in mV. At tt the same bench reads 1.81 mV on the worse side (note 81).
+
+| Corner | Comparator, lvt pair |
+|---|---|
+| ss_cold | -1.67, +1.75 |
+| ss_hot | -1.82, +1.87 |
+| ff_hot | -1.81, +1.85 |
+
+Every corner still lies inside the 2 mV limit, by 0.13 mV at ss_hot, so the tt limits still stand in.
