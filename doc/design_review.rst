@@ -70,8 +70,8 @@ drawn. Those of section 3 name their run and netlist.
      - rst ties both plates to vcmo and precharges the CMFB sense capacitors.
        The bench releases it at the second strobe.
      - Rows loop_start_steps and loop_start_cm (bench loop, every corner).
-       The common mode is 11.9 mV off at ff_hot on the extracted core, so
-       loop_start_cm is open.
+       The common mode was 11.9 mV off at ff_hot on the extracted core,
+       until the CMFB switches of D2 were moved into a p-well on vbn.
    * - R5
      - Folding sinks at gm/ID 3 are in triode at 0.25 V, and the leak costs
        8.5 degrees at ss_cold.
@@ -242,6 +242,126 @@ finding below is closed by the row or run named in its last column.
        prints model_gap_deg.
      - ``make`` in a fresh clone, which ends with the loop bench at tt and
        exits 0 once its rows are met.
+
+4 Review of the Complete Design
+==============================
+
+The design that met every row but leak_tau and loop_start_cm was read as
+netlists, benches, layouts and waveforms, with its CI rerun in a fresh clone,
+and scratch decks at single corners tested the causes below. Each finding
+is closed by the row or run named in its last column. Figures name their
+run, and "extracted" means the drawn transconductor, chopper and capacitor
+from their layouts with the other blocks as schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The start-up deck raised en with the supply, and the ramp alone
+       starts the core, so without its injector bias_startup still read
+       0 us at tt, ss_hot and ff_hot.
+     - serious
+     - A second case in benches/startup.sp holds en low through the ramp
+       from a kit inverter and raises it at 100 us, timed from the en edge.
+       settle_us is the worse of the two cases (doc/notes/75).
+     - Row bias_startup at every corner: the clean design settles within
+       0.5 us in the late case. The planted fault
+       tests/faults/no_startup.patch fails it at tt, ss_cold and ss_hot
+       (FAULT_FIGURES). At ff_hot the core also starts without its
+       injector, within 4.2 us, so that corner does not catch the fault.
+       What starts it there was not examined.
+   * - D2
+     - loop_start_cm read 11.9 mV at ff_hot, a settled offset caused by
+       junction leakage of the minimum nfet diffusions on vcmfb and the
+       refresh bottom plates.
+     - moderate
+     - The five switches sit in a p-well on vbn, isolated by a deep n-well
+       on vdd, so their junctions are at near-zero bias. A scratch run at
+       ff_hot read 11.87 mV as drawn, -2.45 mV with the junctions zeroed and
+       -3.29 mV with the fix (doc/notes/80).
+     - Row loop_start_cm (bench loop, every corner): LOOP_CM.
+   * - D3
+     - The chopper swaps about 10 fF of its own per node. Minimum nfet
+       switches alone would cut that, and the transconductor's 13.6 fF per
+       output bounds tau at 8.65 ms for 20 pF.
+     - moderate
+     - Minimum nfet_01v8_lvt switches alone do not conduct over the output
+       window: at ss_cold they read 288 Mohm at the top of it against about
+       1.2 Gohm of transconductor output resistance. The chopper keeps
+       transmission gates, now of minimum devices (0.42/0.15 nfet,
+       0.42/0.35 pfet), at most 85 kohm over the window at every corner and
+       crossing (bench chopper_switch, doc/notes/85), and is redrawn with a
+       pin shape on every port.
+     - Row leak_tau (bench leak, every corner): 4.65, 4.62, 4.50 and
+       3.97 ms at tt, ss_cold, ss_hot and ff_hot, from 3.31 to 3.91 ms. It
+       stays listed as unmet with that bound. DRC and LVS of menta_chopper
+       in signoff/menta_core.toml.
+   * - D4
+     - The vcmo buffer is a feedback amplifier with no stability row.
+     - moderate
+     - benches/vcmo_stability.sp runs the buffer in the readout held in
+       reset, its largest load, and takes the loop gain from the
+       closed-loop response to a current into its reference input
+       (doc/notes/76).
+     - Row vcmo_stability (at least 60 degrees, every corner): VCMO_PM.
+       A scratch deck that opens the loop reads 3 to 5 degrees less.
+   * - D5
+     - The comparator preamplifier's tail kept 36 mV of VDS - VDSsat at
+       ss_cold, and none with its inputs 80 mV low after reset. No headroom
+       row covered the comparator or the bias.
+     - moderate
+     - The preamplifier pair is nfet_01v8_lvt and its tail mirror twice as
+       wide (doc/notes/81). The vcmo buffer's pair is twice as wide for the
+       crossing ss_hot_rc_low (doc/notes/82).
+     - Rows comparator_headroom (benches/comparator_op.sp, inputs at vcmo
+       and 80 mV below it) and bias_headroom (bench bias_op), at least
+       50 mV at ss_cold and ff_hot: 103 and 264 mV, 154 and 177 mV on the
+       schematic. comparator_offset_3sigma reads 1.81 mV at tt against
+       2 mV, from 1.51 mV.
+   * - D6
+     - The PMOS load nets of the drawn transconductor carried 45.3 and
+       35.9 fF, inside the PMOS boost loops.
+     - moderate
+     - Both load tracks span the whole row with vdd between them
+       (doc/notes/86): 47.7 and 48.0 fF.
+     - Row boost_stability on the extracted transconductor: 48.8 to
+       56.1 degrees, set by the NMOS loops. The PMOS loops read 74.7 to
+       76.3 degrees.
+   * - D7
+     - The folding sinks' centroids lay 16.6 um apart, the input pair's
+       farthest diffusion 14.74 um from an n-tap, the chopper's ports had
+       no pin shapes, and the missing-contact patch needed an offset.
+     - minor
+     - Sinks in ABBAABBAAB order, 3.3 um apart, the least that ten units
+       allow; a tap column on the pair's axis, 8.0 um at most; pin shapes
+       on every chopper port; the patch refreshed (doc/notes/87).
+     - DRC and LVS of menta_core, and the fault lvs:menta_gm.
+   * - D8
+     - The decimator bench never reached full scale, the reset test ignored
+       its sample count, chopper_charge subtracted four rounded values, and
+       the model's offset cases took the tt limits at every corner.
+     - minor
+     - Runs of all ones and all zeros at both ratios; the reset test fails
+       on zero samples; the plate difference is found as one vector; the
+       offsets were measured at every corner and the tt limits cover them
+       (doc/notes/77 and 78).
+     - decimator_bench (a count one bit too narrow gives a failure, in
+       tests/test_decimator_bench.py), decimator_reset, core_chopper_charge
+       (at most 0.00013 fC on the extracted chopper), and the about text of
+       precise_error_offsets.
+   * - D9
+     - The readout takes 0.53 mW at ff_hot against 0.284 mW at tt, and
+       the datasheet gave no maximum.
+     - minor
+     - The datasheet gives the power at every corner beside the typical
+       figure that the specification limits.
+     - Bench loop, power_mw at every corner.
 
 5 Review of the Plan for Chopping, the Temperature Output and the Drawn Readout
 ================================================================================

@@ -13,3 +13,5 @@ The table below gives each attempt, with the common mode at the last strobe of 3
 | kept | attempt 2 with Cr = 25 fF | -1.1, -4.3, 7.9, 13.3 |
 
 Attempt 1 with Cr back at 50 fF gave 7.0 and 12.3 mV at ss_hot and ff_hot, which separates the 1 / Cr part (about 0.28 fC at ff_hot) from a fixed 7 mV. The pfet of attempt 2 is sized to carry the same channel charge as the nfet near vbn, and removed about a quarter of the hot error. Attempt 3 cut the subthreshold leakage on vcmfb by about a hundred and gave nothing, so the loss is not leakage; lengthening the nfets of the top share switches to match their pfets gave nothing either. The kept design meets 10 mV at tt, ss_cold and ss_hot and misses it at ff_hot with 13.3 mV. The cmfb deck's copy of the vcmfb gate load was one unit per side and now has three, as the transconductor does.
+
+Attempt 3 ruled out channel leakage only. The hot part is junction leakage of the minimum nfet diffusions on vcmfb and the refresh bottom plates, which a regular-Vt switch keeps, and note 80 gives the runs that show it and the fix.
