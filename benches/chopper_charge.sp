@@ -21,11 +21,12 @@
 * ---------------------------------------------------------------------------
 vsupply   vdd      0  {vdd}
 vcommon   vcmo     0  {vdd/2}
-vrst      rst      0  0
+vrst_src  rst_src  0  0
 vck_src   ck_src   0  pulse(0 {vdd} {period/4} {edge} {edge} {half - edge} {period})
 vckb_src  ckb_src  0  pulse({vdd} 0 {period/4} {edge} {edge} {half - edge} {period})
 xbuf_ck   ck_src   0 0 vdd vdd ck   sky130_fd_sc_hd__clkbuf_2
 xbuf_ckb  ckb_src  0 0 vdd vdd ckb  sky130_fd_sc_hd__clkbuf_2
+xbuf_rst  rst_src  0 0 vdd vdd rst  sky130_fd_sc_hd__clkbuf_2
 croute_ck   ck   0  10f
 croute_ckb  ckb  0  10f
 

@@ -273,7 +273,7 @@ from their layouts with the other blocks as schematics.
      - Row bias_startup at every corner: the clean design settles within
        0.5 us in the late case. The planted fault
        tests/faults/no_startup.patch fails it at tt, ss_cold and ss_hot
-       (FAULT_FIGURES). At ff_hot the core also starts without its
+       (100, 150 and 20.4 us). At ff_hot the core also starts without its
        injector, within 4.2 us, so that corner does not catch the fault.
        What starts it there was not examined.
    * - D2
@@ -309,8 +309,10 @@ from their layouts with the other blocks as schematics.
        reset, its largest load, and takes the loop gain from the
        closed-loop response to a current into its reference input
        (doc/notes/76).
-     - Row vcmo_stability (at least 60 degrees, every corner): VCMO_PM.
-       A scratch deck that opens the loop reads 3 to 5 degrees less.
+     - Row vcmo_stability (at least 60 degrees, every corner): 99.8, 107.9, 106.8 and
+       92.4 degrees at tt, ss_cold, ss_hot and ff_hot. A scratch deck
+       that opens the loop read 3 to 5 degrees less before the buffer's
+       pair was widened.
    * - D5
      - The comparator preamplifier's tail kept 36 mV of VDS - VDSsat at
        ss_cold, and none with its inputs 80 mV low after reset. No headroom

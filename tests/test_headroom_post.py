@@ -119,24 +119,13 @@ def test_main_counts_each_device_once(tmp_path, monkeypatch, capsys):
     assert "vds_margin_min_mv = -40.0000" in out
 
 
-def test_prefix_absent_from_log_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("options", [
+    ["--prefix", "m.xdrv."],
+    ["--prefix", "m.xbias.", "--skip", "m.xcmp.xtail"],
+    ["--prefix", "m.xbias.", "--skip", "m.xbias.xvbpc_switch_gate"],
+], ids=["prefix absent from log", "skip outside prefix", "skip matching no device"])
+def test_unmatched_option_fails(tmp_path, monkeypatch, options):
     log = tmp_path / "run.log"
     log.write_text(BLOCKS)
-    monkeypatch.setattr("sys.argv", ["headroom_post.py", str(log), "--prefix", "m.xdrv."])
-    assert headroom_post.main() == 1
-
-
-def test_skip_outside_prefix_fails(tmp_path, monkeypatch):
-    log = tmp_path / "run.log"
-    log.write_text(BLOCKS)
-    monkeypatch.setattr("sys.argv", ["headroom_post.py", str(log), "--prefix", "m.xbias.",
-                                     "--skip", "m.xcmp.xtail"])
-    assert headroom_post.main() == 1
-
-
-def test_skip_matching_no_device_fails(tmp_path, monkeypatch):
-    log = tmp_path / "run.log"
-    log.write_text(BLOCKS)
-    monkeypatch.setattr("sys.argv", ["headroom_post.py", str(log), "--prefix", "m.xbias.",
-                                     "--skip", "m.xbias.xvbpc_switch_gate"])
+    monkeypatch.setattr("sys.argv", ["headroom_post.py", str(log), *options])
     assert headroom_post.main() == 1

@@ -16,3 +16,5 @@ To check the method, the loop was opened in a scratch copy of menta_bias: the ga
 The bench reads 3.3 to 5.1 degrees more than the opened loop, because the reference input does not reach the first-stage output exactly as the feedback input does. The opened copy also leaves the gate capacitance of xbuffer_in_fb off vcmo. Both methods put the worst margin at ff_hot, 28 degrees or more above the limit.
 
 Near DC, H is so close to one that T comes out with either sign (negative at ss_hot), so the bench reads the wrapped phase at the 0 dB crossing and asks only for 20 dB of loop gain at 1 Hz.
+
+The buffer's input pair was then made twice as wide for its tail headroom (note 82). On that design the bench reads 99.8, 107.9, 106.8 and 92.4 degrees at tt, ss_cold, ss_hot and ff_hot, at 4.19, 2.99, 3.56 and 5.81 MHz (`signoff sim signoff/menta.toml vcmo_stability --samples 0`, same netlists as above). The opened loop was not run again on it.

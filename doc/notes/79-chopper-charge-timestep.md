@@ -1,0 +1,5 @@
+# 79 Chopper charge deck at ff_hot inside the model
+
+With the minimum chopper gates of note 85, the model's copy of benches/chopper_charge.sp stopped at ff_hot with "Timestep too small" at 14.7 us, on the node of the 0 V source that held rst low. The loop bench at ff_hot therefore gave no figure, while the same deck in signoff/menta_core.toml ran at every corner. The two runs differ only in the kit clock buffers: the core configuration simulates sky130_fd_sc_hd__clkbuf_2 with its extracted parasitics, the model its schematic, so the clock edges and the step sequence differ, and the deck's tight tolerances (reltol 1e-6, chgtol 1e-18) left no room at the rst pin, which the source held without any impedance.
+
+rst is now driven low through a kit clkbuf_2, as in the loop's clocks and as the other clocks of the deck are. A scratch copy of the failing deck then ran at ff_hot (0.000176 fC), and `signoff sim signoff/menta_core.toml chopper_charge` reads 0.00013 to 0.00018 fC over the four corners on the extracted chopper.
