@@ -24,9 +24,12 @@ vcommon   vcmo     0  {vdd/2}
 vrst_src  rst_src  0  0
 vck_src   ck_src   0  pulse(0 {vdd} {period/4} {edge} {edge} {half - edge} {period})
 vckb_src  ckb_src  0  pulse({vdd} 0 {period/4} {edge} {edge} {half - edge} {period})
-xbuf_ck   ck_src   0 0 vdd vdd ck   sky130_fd_sc_hd__clkbuf_2
-xbuf_ckb  ckb_src  0 0 vdd vdd ckb  sky130_fd_sc_hd__clkbuf_2
-xbuf_rst  rst_src  0 0 vdd vdd rst  sky130_fd_sc_hd__clkbuf_2
+rsrc_ck   ck_src   ck_in   100
+xbuf_ck   ck_in    0 0 vdd vdd ck   sky130_fd_sc_hd__clkbuf_2
+rsrc_ckb  ckb_src  ckb_in  100
+xbuf_ckb  ckb_in   0 0 vdd vdd ckb  sky130_fd_sc_hd__clkbuf_2
+rsrc_rst  rst_src  rst_in  100
+xbuf_rst  rst_in   0 0 vdd vdd rst  sky130_fd_sc_hd__clkbuf_2
 croute_ck   ck   0  10f
 croute_ckb  ckb  0  10f
 
@@ -45,7 +48,10 @@ xcint     intp intn  menta_cint
 * The whole budget is 7.5 uV on the plates, so the tolerances are far below
 * the defaults. Tolerances a hundred times looser changed the first drawn
 * layout's figure by 5 percent.
-.options reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+* Gear integration, because trapezoidal stopped at a clock edge at ff_hot
+* with the schematic clock buffers (doc/notes/79). Both give the same
+* figure to four digits where both run.
+.options method=gear reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
 .save v(intp) v(intn)
 
 .control
