@@ -40,8 +40,9 @@ drawn. Those of section 3 name their run and netlist.
        limits tau to T C / (2 C_node), 5.9 ms at 20 fF; the refresh
        capacitors (25 fF) add T 2C / Cr = 19 ms. With the gain-boosted PMOS
        cascodes the outputs carry 10.6 to 13.6 fF and gm_output_capacitance
-       is met, but the leak bench reads 3.3 to 3.9 ms, so leak_tau stays
-       open (doc/notes/48). The loop rerun with 1 mV more DC in the EMF, a
+       is met, but the leak bench read 3.3 to 3.9 ms (doc/notes/48) and
+       reads 3.98 to 4.65 ms with the minimum chopper gates of D3, so
+       leak_tau stays open. The loop rerun with 1 mV more DC in the EMF, a
        scratch copy of the loop bench run once on the extracted core of
        commit d91fb65, moved the signed error from +0.153 to +0.071 degree
        at ss_hot (-0.082) and from +0.159 to +0.031 degree at ff_hot
@@ -285,7 +286,9 @@ from their layouts with the other blocks as schematics.
        on vdd, so their junctions are at near-zero bias. A scratch run at
        ff_hot read 11.87 mV as drawn, -2.45 mV with the junctions zeroed and
        -3.29 mV with the fix (doc/notes/80).
-     - Row loop_start_cm (bench loop, every corner): LOOP_CM.
+     - Row loop_start_cm (bench loop, every corner): -2.0,
+       -5.1, -4.2 and -3.3 mV at tt, ss_cold, ss_hot and ff_hot (CI of
+       commit d8b5f05).
    * - D3
      - The chopper swaps about 10 fF of its own per node. Minimum nfet
        switches alone would cut that, and the transconductor's 13.6 fF per

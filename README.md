@@ -18,7 +18,7 @@ cells.
 ## 1 Results
 
 The specification's binding rows are listed below as run by `signoff run
-signoff/menta.toml` in CI on a fresh clone of commit be6d8fd, at the four
+signoff/menta.toml` in CI on a fresh clone of commit d8b5f05, at the four
 corners tt, ss_cold, ss_hot and ff_hot. The transistor figures come from
 ngspice with the drawn transconductor, chopper and integrating capacitor
 extracted and the other blocks as schematics. The model figures come from the
@@ -30,29 +30,34 @@ conditions.
 |---|---|---|---|---|
 | loop_error_typical | at most 1.2 deg | 0.20 deg | tt | transistors |
 | loop_error | at most 2.0 deg | 0.27 deg | ss_cold | transistors |
-| loop_error_mismatch | at most 2.0 deg | 0.27 deg | tt, sample 3 of 3 | transistors |
+| loop_error_mismatch | at most 2.0 deg | 0.18 deg | tt, sample 2 of 3 | transistors |
 | precise_error | at most 1.5 deg | 0.21 deg | ss_cold | model |
 | precise_resolution | at most 0.2 deg | 0.123 deg | ss_hot | model |
-| fast_resolution (stretch) | at most 1.5 deg | 0.82 deg | ss_hot | model |
-| model_agreement | at most 0.6 deg | 0.040 deg | ss_cold | model and transistors |
+| fast_resolution (stretch) | at most 1.5 deg | 0.83 deg | ss_hot | model |
+| model_agreement | at most 0.6 deg | 0.042 deg | ss_cold | model and transistors |
 | gm_noise | at most 15 nV/rtHz | 13.9 nV/rtHz (.noise estimate) | ss_hot | transistors |
-| gm_psrr | at least 75 dB | 88.1 dB | ss_cold, sample 8 of 10 | transistors |
-| readout_power | at most 0.4 mW | 0.284 mW | tt | transistors |
-| cmfb_stability | at least 60 deg | 79.0 deg | ss_cold | transistors |
-| bias_startup | at most 20 us | 0 us | every corner | transistors |
-| decimator_bench, decimator_reset | 0 | 0 failures in 15 valid counts, 0 unknown outputs | | RTL in Icarus |
+| gm_psrr | at least 75 dB | 86.9 dB | ff_hot, sample 3 of 10 | transistors |
+| readout_power | at most 0.4 mW | 0.285 mW | tt | transistors |
+| cmfb_stability | at least 60 deg | 77.4 deg | ss_cold | transistors |
+| bias_startup | at most 20 us | 0.45 us | ss_cold | transistors |
+| decimator_bench, decimator_reset | 0 | 0 failures in 27 valid counts, 0 unknown outputs in 16,832 samples | | RTL in Icarus |
 | flow_violations | 0 | 0 | | stock sky130_fd_sc_hd flow |
 | flow_slack_slow, flow_slack_fast | at least 0 ns | 1.00 ns, 0.19 ns | | stock flow, 5% derate |
 
-The signed loop error is +0.20, +0.27, +0.15 and +0.15 degree at tt,
-ss_cold, ss_hot and ff_hot, a spread of 0.12 degree, inside the stretch goal
-of 0.2. The four planted faults are caught: a missing start-up device in
-menta_bias (bias_startup), an input pair of menta_gm whose width lost two
-decimal places (precise_resolution), a missing contact in the drawn
+The signed loop error is +0.20, +0.27, +0.16 and +0.14 degree at tt,
+ss_cold, ss_hot and ff_hot, a spread of 0.13 degree, inside the stretch goal
+of 0.2. The readout takes 0.285 mW at tt and at most 0.531 mW, at ff_hot.
+The start-up figure is the worse of two cases, the enable rising with the
+supply and the enable raised by a logic pin after it. The four planted
+faults are caught: a missing start-up device in menta_bias (bias_startup,
+caught at tt, ss_cold and ss_hot), an input pair of menta_gm whose width lost
+two decimal places (precise_resolution), a missing contact in the drawn
 transconductor (its LVS in signoff/menta_core.toml) and a first comb stage
 of the decimator that a change of osr_sel does not clear (decimator_bench).
 The drawn core's own configuration, signoff/menta_core.toml, signs off
-(SIGNOFF PASS).
+(SIGNOFF PASS). The design review's own rows (headroom of every block, the
+stability of each feedback loop, offsets, kickback, delays and the start of
+the measurement) are met at their corners, except leak_tau (section 5).
 
 ![Reading against temperature](doc/img/transfer.png)
 
@@ -125,25 +130,26 @@ a view or run a longer sweep outside CI.
 ## 5 Open Items
 
 Rows not met yet are listed in signoff/pending with their reasons, and CI
-prints that list. The integrator leak (leak_tau) is 3.3 to 3.9 ms against
-10 ms. The gain-boosted PMOS cascodes brought the capacitance that the
-chopper swaps at the transconductor outputs from 60 to 80 fF per node down to
-10.6 to 13.6 fF extracted (doc/notes/21, 47 and 48), and what is left comes
-from the chopper's own nodes and the CMFB refresh capacitors, which would
-still hold tau near 8.6 ms with no transconductor capacitance at all. The
-loop with 1 mV more DC in the EMF moves the reading by -0.08 degree at
-ss_hot and -0.13 degree at ff_hot, where the design review allows 0.1
-(scratch runs of the extracted core of commit d91fb65, before the PMOS gain
-boost was sized for the crossed corners). The
-output common mode at the first measured strobe is 11.9 mV from vcmo at
-ff_hot, against 10 mV (doc/notes/22). The crossed corners are in
-doc/crossed_corners.md, and every crossing meets every row.
+prints that list. The integrator leak (leak_tau) is 3.98 to 4.65 ms against
+10 ms. The transconductor's own output capacitance, 10.6 to 13.7 fF per node
+extracted, bounds the time constant at T C / (2 x 13.6 fF), about 8.65 ms for
+20 pF, because the chopper swaps it at every reference edge, so 10 ms cannot
+be reached at 20 pF. Minimum chopper gates raised it from 3.31 to 3.91 ms
+(doc/notes/85), and the row stays listed with that bound. The loop with
+1 mV more DC in the EMF moved the reading by -0.08 degree at ss_hot and
+-0.13 degree at ff_hot, where the design review allows 0.1 (scratch runs of
+the extracted core of commit d91fb65, before the minimum chopper gates and
+the PMOS gain boost's final sizing). System-level chopping, the temperature
+output and the drawing of the remaining blocks are planned and listed there
+too. The crossed corners are in doc/crossed_corners.md, and every crossing
+meets every row.
 
-CI took 2,179 s on eight cores in a fresh clone of commit be6d8fd and 2,367 s
-on commit 6121f90, over the specification's aim of 30 minutes. Eleven
+CI took 2,373 s on eight cores in a fresh clone of commit d8b5f05 (2,245 s
+for signoff/menta.toml and 29 s for signoff/menta_core.toml, which `make
+test` prints), over the specification's aim of 30 minutes. Eleven
 whole-circuit runs of the extracted core (four corners, three mismatch
-samples at tt, three at ss_hot and the known answer) each take 780 to
-1,060 s of CPU with the cores shared, so they fill the eight cores twice.
+samples at tt, three at ss_hot and the known answer) each take 804 to
+1,052 s of CPU with the cores shared, so they fill the eight cores twice.
 Looser tolerances and a shorter warm-up are kept, and trap integration, a
 looser chgtol, KLU and a longer maximum time step were tried and dropped
 (doc/notes/01).

@@ -108,7 +108,7 @@ section 4 are the ends of these ranges.
 ## 4 Electrical Characteristics
 
 The figures below come from `signoff run signoff/menta.toml` in CI on a
-fresh clone of commit be6d8fd, at the four corners tt (1.80 V, 27 C),
+fresh clone of commit d8b5f05, at the four corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 In the source column, "extracted" means a transistor bench in ngspice with
 the drawn transconductor, chopper and integrating capacitor extracted and the
@@ -123,55 +123,62 @@ noise analysis.
 |---|---|---|---|---|---|
 | Readout error | 128 drive periods, typical | at most 1.2 deg | 0.20 deg | tt | extracted, loop |
 | Readout error | 128 drive periods, every corner | at most 2.0 deg | 0.27 deg | ss_cold | extracted, loop |
-| Readout error with mismatch | 3 fixed-seed samples | at most 2.0 deg | 0.27 deg | tt | extracted, loop |
-| Readout error with mismatch | 3 fixed-seed samples | at most 1.0 deg | 0.21 deg | ss_hot | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 2.0 deg | 0.18 deg | tt | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 1.0 deg | 0.22 deg | ss_hot | extracted, loop |
 | Precise-mode error | OSR 4096, model minus ideal loop | at most 1.5 deg | 0.21 deg | ss_cold | model |
-| Precise-mode error with offsets | comparator +-2 mV, transconductor +-2.5 mV | at most 1.5 deg | 0.72 deg | ss_hot | model |
+| Precise-mode error with offsets | comparator +-2 mV, transconductor +-2.5 mV | at most 1.5 deg | 0.62 deg | ss_hot | model |
 | Precise-mode resolution | OSR 4096, rms of 32 conversions | at most 0.2 deg | 0.123 deg | ss_hot | model |
-| Fast-mode resolution (stretch) | OSR 64, rms of 32 conversions | at most 1.5 deg | 0.82 deg | ss_hot | model |
-| Model against transistors | corrected 128-period phase | at most 0.6 deg | 0.040 deg | ss_cold | model and extracted, loop |
+| Fast-mode resolution (stretch) | OSR 64, rms of 32 conversions | at most 1.5 deg | 0.83 deg | ss_hot | model |
+| Model against transistors | corrected 128-period phase | at most 0.6 deg | 0.042 deg | ss_cold | model and extracted, loop |
 | Measured step against formula | (2/pi) Gm A (sin(phi - 45) + sin(112.5 - phi)) T / C | within 10% | 5.3% | ff_hot | extracted, loop |
-| Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.12 deg | all four | extracted, loop |
-| Readout power | heater excluded | at most 0.4 mW | 0.284 mW | tt | extracted, loop |
-| Readout power | heater excluded, every corner | | 0.532 mW | ff_hot | extracted, loop |
+| Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.13 deg | all four | extracted, loop |
+| Readout power | heater excluded | at most 0.4 mW | 0.285 mW | tt | extracted, loop |
+| Readout power | heater excluded, every corner | | 0.531 mW | ff_hot | extracted, loop |
 | Transconductor input noise | 85 kHz | at most 15 nV/rtHz | 13.9 nV/rtHz | ss_hot | extracted, gm_noise |
-| Transconductor supply rejection | 85 kHz, input-referred, 10 samples | at least 75 dB | 88.1 dB | ss_cold | extracted, gm_psrr |
-| CMFB phase margin | | at least 60 deg | 79.0 deg | ss_cold | extracted, cmfb |
-| Gain-boost phase margin | from the overshoot of a 1 mV step | at least 45 deg | 48.9 deg | ss_cold | extracted, boost |
-| Bias start-up | from the end of a 50 us supply ramp | at most 20 us | 0 us | every corner | schematic, startup |
+| Transconductor supply rejection | 85 kHz, input-referred, 10 samples | at least 75 dB | 86.9 dB | ff_hot | extracted, gm_psrr |
+| CMFB phase margin | | at least 60 deg | 77.4 deg | ss_cold | extracted, cmfb |
+| vcmo buffer phase margin | readout held in reset | at least 60 deg | 92.4 deg | ff_hot | extracted, vcmo_stability |
+| Gain-boost phase margin | from the overshoot of a 1 mV step | at least 45 deg | 48.8 deg | ss_cold | extracted, boost |
+| Bias start-up | from the end of a 50 us supply ramp, and from an enable raised after it | at most 20 us | 0.45 us | ss_cold | schematic, startup |
 | Transconductor time constant | Rout,diff x 20 pF | at least 10 ms | 46.4 ms | ss_cold | extracted, gm_op |
 | Transconductor delay | at 85 kHz, input pole included | at most 0.2 deg | 0.155 deg | ff_hot | extracted, gm_op |
 | Transconductor at low supply | ff_hot at 1.62 V | at least 10 ms, at most 0.2 deg | 33.3 ms, 0.157 deg | ff_hot | extracted, gm_op |
-| Output node capacitance | per transconductor output | at most 20 fF | 13.6 fF | ss_hot | extracted, gm_op |
-| Headroom | smallest VDS - VDSsat | at least 50 mV | 85 mV | ff_hot | extracted, gm_op |
-| Transconductor offset | 3 sigma of 30 samples | within 2.5 mV | 1.80 mV | tt | extracted, gm_offset |
-| Comparator offset | 3 sigma of 30 samples | within 2 mV | 1.51 mV | tt | schematic, comparator_offset |
-| Comparator kickback | decision-dependent, differential | at most 0.15 fC | 0.0002 fC | ss_cold | schematic, kickback |
-| Reference delay | ref_lo and ref_hi pin to chopper gate | at most 3 ns | 0.54 ns | ss_cold | schematic, refsel |
-| Start of the measurement | integrator within one step of threshold | at most 1 step | 0.31 | ss_hot | extracted, loop |
-| Start of the measurement | output common mode from vcmo | within 10 mV | 11.9 mV, missed | ff_hot | extracted, loop |
-| Integrator leak | decay of a differential step, clocked | at least 10 ms | 3.31 ms, missed | ff_hot | extracted, leak |
-| Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4533 | tt | extracted, known_answer |
-| Decimator bench | valid counts against a direct sum | 0 failures | 0 in 15 valid counts | | RTL, decimator |
-| Decimator reset | outputs X or Z after reset | 0 | 0 | | RTL, decimator |
+| Output node capacitance | per transconductor output | at most 20 fF | 13.7 fF | ss_hot | extracted, gm_op |
+| Headroom | smallest VDS - VDSsat of the transconductor | at least 50 mV | 85 mV | ff_hot | extracted, gm_op |
+| Headroom | smallest VDS - VDSsat of the comparator preamplifier, inputs at vcmo and 80 mV below | at least 50 mV | 103 mV | ss_cold | schematic, comparator_op |
+| Headroom | smallest VDS - VDSsat of the bias devices | at least 50 mV | 154 mV | ss_cold | schematic, bias_op |
+| Transconductor offset | 3 sigma of 30 samples | within 2.5 mV | 1.78 mV | tt | extracted, gm_offset |
+| Comparator offset | 3 sigma of 30 samples | within 2 mV | 1.81 mV | tt | schematic, comparator_offset |
+| Comparator kickback | decision-dependent, differential | at most 0.15 fC | 0.0002 fC | ss_cold | extracted, kickback |
+| Chopper charge injection | differential, per period | at most 0.15 fC | 0.0002 fC | ff_hot | extracted, chopper_charge |
+| Reference delay | ref_lo and ref_hi pin to chopper gate | at most 3 ns | 0.50 ns | ss_cold | extracted, refsel |
+| Start of the measurement | integrator within one step of threshold | at most 1 step | 0.33 | ss_hot | extracted, loop |
+| Start of the measurement | output common mode from vcmo | within 10 mV | -5.1 mV | ss_cold | extracted, loop |
+| Integrator leak | decay of a differential step, clocked | at least 10 ms | 3.98 ms, missed | ff_hot | extracted, leak |
+| Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4532 | tt | extracted, known_answer |
+| Decimator bench | valid counts against a direct sum, full scale at both ratios | 0 failures | 0 in 27 valid counts | | RTL, decimator |
+| Decimator reset | outputs X or Z after reset | 0 | 0 in 16,832 samples | | RTL, decimator |
 | Decimator layout | routing and antenna violations | 0 | 0 | | flow |
 | Decimator slack | slow and fast Liberty, 5% derate | at least 0 ns | 1.00 ns, 0.19 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
 
-Two rows are missed and stay open in signoff/pending. The integrator leaks
-with a time constant of 3.3 to 3.9 ms, because the chopper swaps its own
-node capacitance and that of the transconductor outputs at every reference
-edge and the CMFB refresh capacitors take charge once per period. Even with
-no transconductor capacitance at all, the chopper and the refresh would hold
-it near 8.6 ms (doc/notes/21, 47 and 48). The leak's cost is inside every
-error figure above. The output common mode at the first measured strobe is
-1.9 mV outside its band at ff_hot (doc/notes/22).
+One row is missed and stays open in signoff/pending. The integrator leaks
+with a time constant of 3.98 to 4.65 ms, because the chopper swaps the
+capacitance of the transconductor outputs and of its own nodes at every
+reference edge and the CMFB refresh capacitors take charge once per period.
+The transconductor's 13.6 fF per output alone bounds the time constant at
+T C / (2 x 13.6 fF), about 8.65 ms for 20 pF, so the 10 ms of the row cannot
+be reached with this capacitor (doc/notes/21, 47, 48 and 85). The leak's
+cost is inside every error figure above. The rows on headroom, the vcmo
+buffer, offsets, kickback, charge, delay and the start of the measurement are
+the design review's own checks rather than the specification's, and the
+chopper's charge is judged in signoff/menta_core.toml.
 
 ![Loop bench at tt](img/loop_tt.png)
 
 The plot shows the integrator over four measured periods and the running
 density over the 128 measured periods of the loop bench at tt on the
-extracted core, from the record of the CI run of commit 13f9483, whose
-circuits equal those above (`python3 -m menta.plots`).
+extracted core, from the record of the CI run of section 4 (`python3 -m
+menta.plots`).
 
 ## 5 Transfer Function and Sensitivity
 
@@ -248,15 +255,15 @@ sets a floor of about 0.063 degree rms there in precise mode.
 ## 8 Power
 
 The supply power of the readout, heater excluded, is measured over the 128
-measured periods of the loop bench and listed below with the heater's own
-power from the same runs.
+measured periods of the loop bench in the CI run of section 4 and listed
+below with the heater's own power from the same runs.
 
 | Corner | Readout | Heater |
 |---|---|---|
-| tt | 0.284 mW | 1.00 mW |
+| tt | 0.285 mW | 1.00 mW |
 | ss_cold | 0.186 mW | 0.81 mW |
-| ss_hot | 0.270 mW | 0.81 mW |
-| ff_hot | 0.532 mW | 1.21 mW |
+| ss_hot | 0.271 mW | 0.81 mW |
+| ff_hot | 0.531 mW | 1.21 mW |
 
 The transconductor's 80 uA tail and its cascode branches take most of the
 readout power. The specification limits the power at the typical corner
