@@ -76,6 +76,11 @@ else
   else
     let ugf_mhz = ugf*1e-6
     let pm_deg  = 180 + phase_at_ugf
+    * A phase past -180 degrees wraps to a positive one, which is a
+    * negative margin, not one above 180.
+    if pm_deg gt 180
+      let pm_deg = pm_deg - 360
+    end
     echo "ugf_mhz = $&ugf_mhz"
     echo "pm_deg = $&pm_deg"
   end
