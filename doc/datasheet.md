@@ -213,25 +213,25 @@ The table below gives the model's reading from -40 to 125 C. Each point
 takes the block parameters of the corner nearest its temperature (ss_cold
 below -6.5 C, tt up to 76 C and ss_hot above) with the ETF at its own
 temperature, from `make datasheet` (python3 -m menta.datasheet sweep, which
-writes doc/model_sweep.csv) on the extracted core of commit 55df09f, whose
-circuits and model equal those of the CI run of section 4. The ideal reading
+writes doc/model_sweep.csv) on the extracted core, with the circuits and
+model of commit d8b5f05, the CI run of section 4. The ideal reading
 is the ideal loop on the same EMF, and the difference is the readout error of
 the model.
 
 | Temperature | Corner | ETF phase | Ideal reading | Model reading, OSR 4096 | Model - ideal | rms, OSR 4096 | rms, OSR 64 |
 |---|---|---|---|---|---|---|---|
-| -40 C | ss_cold | 60.03 | 61.67 | 61.88 | +0.208 | 0.050 | 0.34 |
-| -20 C | ss_cold | 64.65 | 65.72 | 65.92 | +0.194 | 0.054 | 0.36 |
-| 0 C | tt | 69.23 | 69.71 | 69.89 | +0.182 | 0.048 | 0.32 |
-| 27 C | tt | 75.36 | 75.08 | 75.25 | +0.165 | 0.054 | 0.36 |
-| 50 C | tt | 80.53 | 79.70 | 79.85 | +0.150 | 0.060 | 0.41 |
-| 75 C | tt | 86.12 | 84.84 | 84.97 | +0.133 | 0.067 | 0.46 |
-| 100 C | ss_hot | 91.67 | 90.17 | 90.30 | +0.126 | 0.108 | 0.73 |
-| 125 C | ss_hot | 97.18 | 95.77 | 95.88 | +0.105 | 0.123 | 0.82 |
+| -40 C | ss_cold | 60.03 | 61.67 | 61.88 | +0.213 | 0.050 | 0.33 |
+| -20 C | ss_cold | 64.65 | 65.72 | 65.92 | +0.200 | 0.054 | 0.36 |
+| 0 C | tt | 69.23 | 69.71 | 69.88 | +0.174 | 0.048 | 0.33 |
+| 27 C | tt | 75.36 | 75.08 | 75.24 | +0.160 | 0.054 | 0.36 |
+| 50 C | tt | 80.53 | 79.70 | 79.85 | +0.148 | 0.060 | 0.40 |
+| 75 C | tt | 86.12 | 84.84 | 84.97 | +0.135 | 0.067 | 0.45 |
+| 100 C | ss_hot | 91.67 | 90.17 | 90.31 | +0.141 | 0.108 | 0.72 |
+| 125 C | ss_hot | 97.18 | 95.77 | 95.90 | +0.126 | 0.123 | 0.83 |
 
 All phases are in degrees. The reading rises by 34.0 degrees over the range,
 0.21 degree per kelvin on average, and the model's error stays between
-+0.10 and +0.21 degree.
++0.13 and +0.21 degree.
 
 ![Reading against temperature](img/transfer.png)
 
