@@ -33,15 +33,15 @@ The table below gives the range of each block's figures over the eleven crossing
 | menta_gm | gm_op | vds_margin_min_mv | at least 50 mV | 76.7 to 251 | met |
 | menta_gm | gm_op | cout_ff | at most 20 fF | 8.99 to 19.14 | met |
 | menta_gm | boost | boost_pm_deg | at least 45 degrees | 48.4 to 65.4 | met |
-| menta_cmfb | cmfb | pm_deg | at least 60 degrees | 82.1 to 88.9 | met |
+| menta_cmfb | cmfb | pm_deg | at least 60 degrees | 79.5 to 82.4 | met |
 | menta_comparator | comparator_op | vds_margin_min_mv | at least 50 mV | 83.2 to 296 | met |
-| menta_comparator | kickback | kickback_fc | at most 0.15 fC | 0.00002 to 0.0007 | met |
-| menta_comparator | kickback | decision_ns | | 0.65 to 1.61 | |
+| menta_comparator | kickback | kickback_fc | at most 0.15 fC | 0.00001 to 0.0006 | met |
+| menta_comparator | kickback | decision_ns | | 0.66 to 1.65 | |
 | menta_refsel | refsel | delay_lo_ns, delay_hi_ns | at most 3 ns | 0.18 to 0.50 | met |
 | menta_chopper | chopper_charge | charge_fc | at most 0.15 fC | 0 to 0.001 | met |
 | menta_chopper | chopper_switch | largest on-resistance of a chopper gate over the output window | | 11.1 to 39.2 kohm | |
 
-The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator. The bias runs used the final bias generator. The chopper_charge, chopper_switch, refsel and kickback rows were run again on the extracted chopper and capacitor, with the minimum gates of doc/notes/85, and only the refsel range moved (0.20 to 0.54 ns before). The headroom runs of the bias and the comparator (bias_op, comparator_op) used the lvt preamplifier pair of doc/notes/81 and the wider vcmo buffer pair of doc/notes/82. The kickback and cmfb rows predate both, and the cmfb row also predates the p-well of doc/notes/80.
+The transconductor rows come from the drawn cell with gain-boosted PMOS cascodes, sized for the crossings (doc/notes/48, section 6). The comparator and reference-select runs used the final comparator. The bias runs used the final bias generator. The chopper_charge, chopper_switch, refsel and kickback rows were run again on the extracted chopper and capacitor, with the minimum gates of doc/notes/85, and only the refsel range moved (0.20 to 0.54 ns before). The headroom runs of the bias and the comparator (bias_op, comparator_op) used the lvt preamplifier pair of doc/notes/81 and the wider vcmo buffer pair of doc/notes/82. The cmfb and kickback rows were run again on the final design, with the p-well of doc/notes/80, the lvt preamplifier pair and the minimum chopper gates (`signoff sim benches/crossed.toml cmfb kickback`).
 
 ## 3 Transconductor
 
