@@ -26,7 +26,7 @@ The table below gives the range of each block's figures over the eleven crossing
 
 | Block | Bench | Figure | Row | Range over the crossings | Result |
 |---|---|---|---|---|---|
-| menta_bias | startup | settle_us | at most 20 us | 0 at every crossing, with 68.6 to 115.5 mV on the core resistor (band 50 to 200 mV) | met |
+| menta_bias | startup | settle_us, the worse of the supply ramp and the late enable | at most 20 us | 0.09 to 0.44, with 68.6 to 115.5 mV on the core resistor (band 50 to 200 mV) | met |
 | menta_bias | bias_op | vds_margin_min_mv | at least 50 mV | 73.4 to 301 | met |
 | menta_gm | gm_op | tau_ms | at least 10 ms | 14.1 to 132.8 | met |
 | menta_gm | gm_op | phase_deg | at most 0.2 degree | 0.121 to 0.1951 | met |
