@@ -18,10 +18,12 @@ module menta_decimator_reset_tb;
         .strobe  (strobe),
         .rst_n   (rst_n),
         .osr_sel (osr_sel),
+        .chop_en (1'b0),
         .bit_in  (bit_in),
         .count   (count),
         .valid   (valid),
-        .ready   (ready)
+        .ready   (ready),
+        .chop    ()
     );
 
     always #(HALF_PERIOD) strobe = ~strobe;

@@ -17,6 +17,7 @@ module menta_decimator_tb;
     // the model's own timing. Stimulus moves only while strobe is high, away
     // from the falling edge that the decimator uses.
     menta_loop loop (
+        .chop    (1'b0),
         .strobe  (strobe),
         .bit_out (bit_out)
     );
@@ -30,10 +31,12 @@ module menta_decimator_tb;
         .strobe  (strobe),
         .rst_n   (rst_n),
         .osr_sel (osr_sel),
+        .chop_en (1'b0),
         .bit_in  (bit_in),
         .count   (count),
         .valid   (valid),
-        .ready   (ready)
+        .ready   (ready),
+        .chop    ()
     );
 
     // -----------------------------------------------------------------------

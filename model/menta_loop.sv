@@ -7,6 +7,7 @@
 module menta_loop #(
     parameter bit IDEAL = 1'b0
 ) (
+    input  logic chop,          // state of the input chop: 0 straight, 1 inverted
     output logic strobe,
     output logic bit_out
 );

@@ -19,24 +19,24 @@ module menta_model_tb;
     string       trace_path;
     integer      trace;
 
-    menta_loop #(.IDEAL(1'b0)) model (.strobe(strobe),       .bit_out(model_bit));
-    menta_loop #(.IDEAL(1'b1)) ideal (.strobe(ideal_strobe), .bit_out(ideal_bit));
+    menta_loop #(.IDEAL(1'b0)) model (.chop(1'b0), .strobe(strobe),       .bit_out(model_bit));
+    menta_loop #(.IDEAL(1'b1)) ideal (.chop(1'b0), .strobe(ideal_strobe), .bit_out(ideal_bit));
 
     // -----------------------------------------------------------------------
     // Decimators: model fast, model precise, ideal fast, ideal precise
     // -----------------------------------------------------------------------
     menta_decimator model_fast (
-        .strobe(strobe), .rst_n(rst_n), .osr_sel(1'b0), .bit_in(model_bit),
-        .count(count[0]), .valid(valid[0]), .ready(ready[0]));
+        .strobe(strobe), .rst_n(rst_n), .osr_sel(1'b0), .chop_en(1'b0), .bit_in(model_bit),
+        .count(count[0]), .valid(valid[0]), .ready(ready[0]), .chop());
     menta_decimator model_precise (
-        .strobe(strobe), .rst_n(rst_n), .osr_sel(1'b1), .bit_in(model_bit),
-        .count(count[1]), .valid(valid[1]), .ready(ready[1]));
+        .strobe(strobe), .rst_n(rst_n), .osr_sel(1'b1), .chop_en(1'b0), .bit_in(model_bit),
+        .count(count[1]), .valid(valid[1]), .ready(ready[1]), .chop());
     menta_decimator ideal_fast (
-        .strobe(ideal_strobe), .rst_n(rst_n), .osr_sel(1'b0), .bit_in(ideal_bit),
-        .count(count[2]), .valid(valid[2]), .ready(ready[2]));
+        .strobe(ideal_strobe), .rst_n(rst_n), .osr_sel(1'b0), .chop_en(1'b0), .bit_in(ideal_bit),
+        .count(count[2]), .valid(valid[2]), .ready(ready[2]), .chop());
     menta_decimator ideal_precise (
-        .strobe(ideal_strobe), .rst_n(rst_n), .osr_sel(1'b1), .bit_in(ideal_bit),
-        .count(count[3]), .valid(valid[3]), .ready(ready[3]));
+        .strobe(ideal_strobe), .rst_n(rst_n), .osr_sel(1'b1), .chop_en(1'b0), .bit_in(ideal_bit),
+        .count(count[3]), .valid(valid[3]), .ready(ready[3]), .chop());
 
     // -----------------------------------------------------------------------
     // Run control
