@@ -3,6 +3,7 @@
 * ---------------------------------------------------------------------------
 * Phases in degrees of the drive period, drive rising at 0. The buffers run
 * from their own supply so that their current is not counted as readout power.
+* The deck sets the level of gchop.
 
 .param tper   = {1/85k}
 .param tedge  = 1n
@@ -30,6 +31,7 @@ xbph1  gph1 0 0 vclk vclk phi1   sky130_fd_sc_hd__clkbuf_2
 xbph2  gph2 0 0 vclk vclk phi2   sky130_fd_sc_hd__clkbuf_2
 xbrst  grst 0 0 vclk vclk rst    sky130_fd_sc_hd__clkbuf_2
 xben   gen  0 0 vclk vclk en     sky130_fd_sc_hd__clkbuf_2
+xbchop gchop 0 0 vclk vclk chop  sky130_fd_sc_hd__clkbuf_2
 
 * supply shared by the driver and the readout
 vext   vext 0 {vdd}

@@ -27,7 +27,7 @@ xbuffer    strobe_src 0 0 vdd vdd clk  sky130_fd_sc_hd__clkbuf_4
 * Device under test and its next stage
 * ---------------------------------------------------------------------------
 xdut       vdd 0 inp inn clk q qb  menta_comparator
-xnext      vdd 0 0 0 q ck ckb  menta_refsel
+xnext      vdd 0 0 0 q 0 bit ck ckb  menta_refsel
 .ic v(q)={qinit} v(qb)={vdd - qinit}
 
 .control

@@ -37,7 +37,7 @@ xcint    inp  inn  menta_cint
 * Device under test and its next stage
 * ---------------------------------------------------------------------------
 xcmp     vdd  0  inp  inn  strobe  bit  bitb  menta_comparator
-xsel     vdd  0  0  0  bit  ck  ckb  menta_refsel
+xsel     vdd  0  0  0  bit  0  sel  ck  ckb  menta_refsel
 
 .control
 set num_threads=1

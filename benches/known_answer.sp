@@ -5,9 +5,10 @@
 
 .include ../ip/menta_readout.spice
 .include clocks.spice
+vgchop gchop 0 0
 
 * readout and sensor
-xdut  vdd 0 en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
+xdut  vdd 0 en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
 * 75 degree sinusoid behind the thermopile resistance
 rheat heat 0 1.6k
 vemf  emf 0 sin(0 80u 85k 0 0 -75)

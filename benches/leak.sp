@@ -8,8 +8,9 @@
 
 .include ../ip/menta_readout.spice
 .include clocks.spice
+vgchop gchop 0 0
 
-xdut   vdd 0 en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
+xdut   vdd 0 en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
 rtp    tp tn 5k
 rheat  heat 0 1.6k
 cbit   bit 0 5f

@@ -7,8 +7,11 @@
 .include ../build/etf/menta_etf.spice
 .include clocks.spice
 
+* input chop held for the run
+vgchop gchop 0 {chop*vdd}
+
 * readout and sensor
-xdut  vdd 0 en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
+xdut  vdd 0 en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
 xetf  heat 0 tp tn emf menta_etf tetf={tetf}
 
 * decimator input

@@ -26,7 +26,7 @@ lsup   vsup  vdd   1n
 * ---------------------------------------------------------------------------
 * Driver and ETF
 * ---------------------------------------------------------------------------
-xdrv   vdd  0  en  drive  heat  menta_driver
+xdrv   vdd  0  en  0  drive  heat  menta_driver
 xetf   heat 0  tp  tn  emf  menta_etf tetf={tetf}
 rtn    tn   0  1
 rtp    tp   tn 1g

@@ -26,12 +26,12 @@ vbit_src  bit_src  0  pulse(0 {vdd} {t_bit} {edge} {edge} {period - edge} {2*per
 * Kit clock buffers give the references and the bit real edges.
 xbuf_lo   lo_src   0 0 vdd vdd ref_lo  sky130_fd_sc_hd__clkbuf_4
 xbuf_hi   hi_src   0 0 vdd vdd ref_hi  sky130_fd_sc_hd__clkbuf_4
-xbuf_bit  bit_src  0 0 vdd vdd bit     sky130_fd_sc_hd__clkbuf_4
+xbuf_bit  bit_src  0 0 vdd vdd q       sky130_fd_sc_hd__clkbuf_4
 
 * ---------------------------------------------------------------------------
 * Device under test and its load
 * ---------------------------------------------------------------------------
-xdut      vdd 0 ref_lo ref_hi bit ck ckb  menta_refsel
+xdut      vdd 0 ref_lo ref_hi q 0 bit ck ckb  menta_refsel
 xchopper  vdd 0 gmp gmn intp intn ck ckb rst vcmo  menta_chopper
 xcint     intp intn  menta_cint
 rgm_p     gmp  vcmo  500meg

@@ -35,11 +35,13 @@ xbdrv  gdrv  0  0  vclk  vclk  drive   sky130_fd_sc_hd__clkbuf_2
 xblo   glo   0  0  vclk  vclk  ref_lo  sky130_fd_sc_hd__clkbuf_2
 xbhi   ghi   0  0  vclk  vclk  ref_hi  sky130_fd_sc_hd__clkbuf_2
 xbstb  gstb  0  0  vclk  vclk  strobe  sky130_fd_sc_hd__clkbuf_2
+vgchop gchop 0  0
+xbchop gchop 0  0  vclk  vclk  chop    sky130_fd_sc_hd__clkbuf_2
 
 * ---------------------------------------------------------------------------
 * Readout and sensor
 * ---------------------------------------------------------------------------
-xdut  vdd 0 en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
+xdut  vdd 0 en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit menta_readout
 xetf  heat 0 tp tn emf menta_etf tetf={tetf}
 cbit  bit 0 5f
 

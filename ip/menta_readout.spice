@@ -3,20 +3,20 @@
 * ---------------------------------------------------------------------------
 * The thermopile's tn pin is the vcmi net of the bias block.
 
-.subckt menta_readout vdd vss en rst drive ref_lo ref_hi strobe phi1 phi2
+.subckt menta_readout vdd vss en rst chop drive ref_lo ref_hi strobe phi1 phi2
 + tp tn heat bit
 
 * bias and heater driver
 xbias  vdd vss en vbp vbpc vbnc vbn tn vcmo               menta_bias
-xdrv   vdd vss en drive heat                              menta_driver
+xdrv   vdd vss en chop drive heat                         menta_driver
 
 * signal path
 xgm    vdd vss tp tn gmp gmn vbp vbpc vbnc vbn vcmfb      menta_gm
 xchop  vdd vss gmp gmn intp intn ck ckb rst vcmo          menta_chopper
 xcint  intp intn                                          menta_cint
 xcmfb  vdd vss intp intn vcmo vbn phi1 phi2 rst vcmfb     menta_cmfb
-xcmp   vdd vss intp intn strobe bit bitb                  menta_comparator
-xsel   vdd vss ref_lo ref_hi bit ck ckb                   menta_refsel
+xcmp   vdd vss intp intn strobe q qb                      menta_comparator
+xsel   vdd vss ref_lo ref_hi q chop bit ck ckb            menta_refsel
 
 * wire loads, estimated
 cw_gmp   gmp  vss 5f

@@ -2,6 +2,7 @@
 # loop_bench.py      whole-circuit loop run, record figures and model
 # ---------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -17,7 +18,11 @@ def main(argv=None):
         folder = Path(model.environment("SIGNOFF_DIR"))
         header = model.environment("SIGNOFF_HEADER")
         netlist = model.environment("SIGNOFF_NETLIST")
-        values = model.run_deck("loop_run", DECK, folder, header, netlist, FIGURES)
+        chop = os.environ.get("SIGNOFF_CHOP", "0")
+        if chop not in ("0", "1"):
+            raise ModelError(f"SIGNOFF_CHOP is {chop!r}, expected 0 or 1")
+        values = model.run_deck("loop_run", DECK, folder, header, netlist, FIGURES,
+                                extra=[f".param chop = {chop}"])
     except ModelError as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)
         return 1
