@@ -177,12 +177,15 @@ def numbered(times, period, phase_deg):
 # Density
 # ---------------------------------------------------------------------------
 
-def density(volts, bits):
+def density(volts, bits, chop=0):
     """Corrected density (N1 + dV/D)/128 of a record of strobes k = 0..128.
 
     volts holds V_0..V_128 and bits b_0..b_127; b_k selects the reference of
-    window k, so bit 0 must step up and bit 1 down.
+    window k, so bit 0 must step up and bit 1 down. In the inverted state
+    (chop 1) the pairing turns over and D is negative.
     """
+    if chop not in (0, 1):
+        raise MeasureError(f"chop must be 0 or 1, not {chop!r}")
     volts = np.asarray(volts, dtype=float)
     bits = np.asarray(bits, dtype=int)
     if len(volts) < STROBES:
@@ -201,11 +204,12 @@ def density(volts, bits):
     if len(low) < MIN_WINDOWS or len(high) < MIN_WINDOWS:
         raise MeasureError(f"{len(low)} windows with bit 0 and {len(high)} with bit 1, "
                            f"fewer than {MIN_WINDOWS} of either")
-    wrong = np.nonzero(((bits == 0) & (steps <= 0)) | ((bits == 1) & (steps >= 0)))[0]
+    upward = steps if chop == 0 else -steps
+    wrong = np.nonzero(((bits == 0) & (upward <= 0)) | ((bits == 1) & (upward >= 0)))[0]
     if len(wrong):
         k = int(wrong[0])
-        raise MeasureError(f"bits are not paired with their steps: window {k} has bit {bits[k]} "
-                           f"and steps by {steps[k]:.4g} ({len(wrong)} such windows)")
+        raise MeasureError(f"bits are not paired with their steps in state chop {chop}: window {k} "
+                           f"has bit {bits[k]} and steps by {steps[k]:.4g} ({len(wrong)} such windows)")
 
     step = float(low.mean() - high.mean())
     ones = int(bits.sum())
