@@ -52,7 +52,7 @@ menta_readout only connects them.
 | menta_comparator | vdd vss inp inn clk q qb | static preamplifier, StrongARM latch and SR latch |
 | menta_refsel | vdd vss ref_lo ref_hi bit ck ckb | kit standard cells, selects the chopper clock |
 | menta_readout | vdd vss en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level |
-| menta_decimator | strobe rst_n osr_sel bit_in count valid ready | sinc-squared decimator in SystemVerilog (rtl/) |
+| menta_decimator | strobe rst_n osr_sel chop_en bit_in count valid ready chop | sinc-squared decimator and chop sequencer in SystemVerilog (rtl/) |
 
 ## 2 Pins
 
@@ -80,10 +80,20 @@ The decimator menta_decimator (rtl/menta_decimator.sv) has the ports below.
 | strobe | input | 1 | comparator clock, the decimator acts on its falling edge |
 | rst_n | input | 1 | asynchronous reset, active low, clears every register and selects N = 64 |
 | osr_sel | input | 1 | N = 64 (0) or 4096 (1); a change is taken at the next falling edge of strobe, whose bit is dropped, and the conversion restarts |
+| chop_en | input | 1 | system-level chopping on (1) or off (0); a change restarts the conversion as one of osr_sel does |
 | bit_in | input | 1 | modulator bit, read at the falling edge of strobe |
-| count | output | 25 | sinc-squared count c, phi = 45 + 67.5 c / N^2, held until the next output |
-| valid | output | 1 | high from the second output after reset or a change of osr_sel |
+| count | output | 25 | sinc-squared count c, phi = 45 + 67.5 c / F, held until the next output |
+| valid | output | 1 | high from the second output after reset or a change of osr_sel or chop_en |
 | ready | output | 1 | high for one strobe period after every output, the first included |
+| chop | output | 1 | input chop state for the readout, set at the falling edge of strobe, low while chop_en is low |
+
+The full scale F is N^2 with chop_en low. With chop_en high, chop toggles at
+the falling edges of strobe that open the first and the second half of each
+conversion, so every window holds both states with equal weight. The bit
+read at a toggle edge is still the decision XOR the old chop, while the
+window it opens uses the new chop, so it is counted inverted. The first
+DROP bits after each toggle (the parameter DROP, 0 to 4, default 1) are left
+out of the sums, so F = N (N - 2 DROP).
 
 The first output after a restart covers only half of the triangular window,
 so valid stays low on it. A conversion therefore takes 2N strobe periods
@@ -276,12 +286,20 @@ corner there, and the supply is 10% higher. The heater power follows vdd^2 /
 
 menta_decimator is sinc-squared: two 25-bit integrators at the strobe rate
 and two combs at the output rate, with the output c = N^2 for an all-ones
-bitstream. Its self-checking testbench (benches/menta_decimator_tb.sv) runs
-it behind the real-number loop model and compares every valid count
-bit-exactly with a direct triangular-weight sum over the same bits, through
-a reset in mid-conversion and changes of osr_sel from 64 to 4096 and back
-at a non-zero count. A separate Icarus test holds and releases reset and
-counts outputs that are X or Z. Both run as the `decimator` bench.
+bitstream. With chop_en high the full scale is N (N - 2 DROP), reached when
+every window selects ref_hi. Its self-checking testbench
+(benches/menta_decimator_tb.sv) runs it behind the real-number loop model,
+forms the readout's bit as the decision XOR chop, and compares every valid
+count bit-exactly with a direct triangular-weight sum over the selects that
+the readout used, with the windows left out after each toggle at weight
+zero. It also checks chop against its own toggle schedule and every
+full-scale and zero count against N^2 or N (N - 2 DROP). The run covers both
+ratios in both modes, resets in mid-conversion with chop_en low and high,
+and every change of osr_sel and chop_en both at a non-zero count and during
+an all-ones or all-zeros run. The `decimator` bench runs it with the
+decimator's own DROP and with DROP = 0 and 4, together with a separate Icarus
+test that holds and releases reset with chop_en low and high and counts
+outputs, chop included, that are X or Z.
 
 The decimator is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
 `make flow` (flow/config.mk and flow/menta_decimator.sdc), with the slow
