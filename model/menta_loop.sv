@@ -7,6 +7,7 @@
 module menta_loop #(
     parameter bit IDEAL = 1'b0
 ) (
+    input  logic enable,        // held from time zero; tied low, the instance stays idle
     input  logic chop,          // state of the input chop: 0 straight, 1 inverted
     output logic strobe,
     output logic bit_out
@@ -22,6 +23,7 @@ module menta_loop #(
     localparam real STROBE_RISE = 258.75;
     localparam real STROBE_FALL = 303.75;
     localparam real DECISION_NS = 100.0;
+    localparam real SETTLE_NS   = 1.0;
     localparam real LO_FALL     = 315.0;
     localparam real LO_RISE     = 135.0 + 360.0;
     localparam real HI_FALL     = 382.5;
@@ -50,8 +52,13 @@ module menta_loop #(
     // -----------------------------------------------------------------------
     // EMF, one line per strobe window
     // -----------------------------------------------------------------------
-    int  windows;
+    // Section 0 runs from the first window, section 1 from a toggle to the
+    // inverted state and section 2 from a toggle back; each repeats its last
+    // row.
     int  harmonics;
+    int  rows;
+    int  section_start [0:2];
+    int  section_rows  [0:2];
     real coefficients [];
 
     // -----------------------------------------------------------------------
@@ -67,6 +74,11 @@ module menta_loop #(
     real    current_slope;
     real    gain [0:1];
     real    offset [];
+    logic   decision;           // comparator output q
+    logic   window_chop;
+    int     section;
+    int     since;
+    int     row;
 
     // -----------------------------------------------------------------------
     // Parameter file
@@ -167,49 +179,83 @@ module menta_loop #(
     // -----------------------------------------------------------------------
     // First line: "emf WINDOWS HARMONICS". Then one line per strobe window:
     // dc, slope per period, and cos and sin coefficients of harmonics 1 to
-    // HARMONICS in the drive phase. The last window repeats after the end.
+    // HARMONICS in the drive phase. Sections "rise WINDOWS" and "fall
+    // WINDOWS" may follow, both or neither, for the windows after a toggle.
     task automatic read_emf();
-        string path, line, word;
-        integer handle, count, number, offset, position;
-        real value;
+        string path, line, word, name;
+        integer handle, count, number, count_rows, width;
 
         if (!$value$plusargs("model_emf=%s", path))
             $fatal(1, "menta_loop: no +model_emf=FILE");
         handle = $fopen(path, "r");
         if (handle == 0) $fatal(1, "menta_loop: cannot open %s", path);
-        if (!$fgets(line, handle)) $fatal(1, "menta_loop: %s is empty", path);
-        count = $sscanf(line, "%s %d %d", word, windows, harmonics);
-        if (count != 3 || word != "emf" || windows < 1 || harmonics < 1 || harmonics > MAX_HARMONICS)
-            $fatal(1, "menta_loop: %s:1 is not 'emf WINDOWS HARMONICS' with 1 to %0d harmonics",
-                   path, MAX_HARMONICS);
-        coefficients = new[windows * (2 + 2 * harmonics)];
-        for (int window = 0; window < windows; window++) begin
-            if (!$fgets(line, handle))
-                $fatal(1, "menta_loop: %s ends after %0d of %0d windows", path, window, windows);
-            number = window + 2;
-            position = 0;
-            for (int column = 0; column < 2 + 2 * harmonics; column++) begin
-                // skip blanks, then read one field
-                while (position < line.len() && (line[position] == " " || line[position] == "\t"))
-                    position++;
-                offset = position;
-                while (position < line.len() && line[position] != " " && line[position] != "\t"
-                       && line[position] != "\n")
-                    position++;
-                if (position == offset)
-                    $fatal(1, "menta_loop: %s:%0d has %0d fields, expected %0d",
-                           path, number, column, 2 + 2 * harmonics);
-                count = $sscanf(line.substr(offset, position - 1), "%f%s", value, word);
-                if (count != 1 || value != value)
-                    $fatal(1, "menta_loop: %s:%0d field %0d is not a number", path, number, column + 1);
-                coefficients[window * (2 + 2 * harmonics) + column] = value;
+        number = 0;
+        rows   = 0;
+        for (int section = 0; section < 3; section++) begin
+            section_start[section] = 0;
+            section_rows[section]  = 0;
+        end
+        for (int section = 0; section < 3; section++) begin
+            if (!$fgets(line, handle)) begin
+                if (section == 0) $fatal(1, "menta_loop: %s is empty", path);
+                if (section == 2) $fatal(1, "menta_loop: %s has a rise section and no fall section", path);
+                break;
             end
+            number++;
+            if (section == 0) begin
+                count = $sscanf(line, "%s %d %d", word, count_rows, harmonics);
+                if (count != 3 || word != "emf" || count_rows < 1 || harmonics < 1 || harmonics > MAX_HARMONICS)
+                    $fatal(1, "menta_loop: %s:1 is not 'emf WINDOWS HARMONICS' with 1 to %0d harmonics",
+                           path, MAX_HARMONICS);
+            end else begin
+                name  = section == 1 ? "rise" : "fall";
+                count = $sscanf(line, "%s %d", word, count_rows);
+                if (count != 2 || word != name || count_rows < 1)
+                    $fatal(1, "menta_loop: %s:%0d is not '%s WINDOWS'", path, number, name);
+            end
+            width = 2 + 2 * harmonics;
+            section_start[section] = rows;
+            section_rows[section]  = count_rows;
+            coefficients = new[(rows + count_rows) * width](coefficients);
+            for (int window = 0; window < count_rows; window++) begin
+                if (!$fgets(line, handle))
+                    $fatal(1, "menta_loop: %s ends after %0d of %0d windows", path, window, count_rows);
+                number++;
+                read_row(line, path, number, rows * width);
+                rows++;
+            end
+        end
+        if ($fgets(line, handle) && line != "\n" && line != "")
+            $fatal(1, "menta_loop: %s:%0d follows the last section", path, number + 1);
+        $fclose(handle);
+    endtask
+
+    task automatic read_row(string line, string path, int number, int base);
+        string  word;
+        integer count, offset, position;
+        real    value;
+
+        position = 0;
+        for (int column = 0; column < 2 + 2 * harmonics; column++) begin
+            // skip blanks, then read one field
             while (position < line.len() && (line[position] == " " || line[position] == "\t"))
                 position++;
-            if (position < line.len() && line[position] != "\n")
-                $fatal(1, "menta_loop: %s:%0d has more than %0d fields", path, number, 2 + 2 * harmonics);
+            offset = position;
+            while (position < line.len() && line[position] != " " && line[position] != "\t"
+                   && line[position] != "\n")
+                position++;
+            if (position == offset)
+                $fatal(1, "menta_loop: %s:%0d has %0d fields, expected %0d",
+                       path, number, column, 2 + 2 * harmonics);
+            count = $sscanf(line.substr(offset, position - 1), "%f%s", value, word);
+            if (count != 1 || value != value)
+                $fatal(1, "menta_loop: %s:%0d field %0d is not a number", path, number, column + 1);
+            coefficients[base + column] = value;
         end
-        $fclose(handle);
+        while (position < line.len() && (line[position] == " " || line[position] == "\t"))
+            position++;
+        if (position < line.len() && line[position] != "\n")
+            $fatal(1, "menta_loop: %s:%0d has more than %0d fields", path, number, 2 + 2 * harmonics);
     endtask
 
     // -----------------------------------------------------------------------
@@ -217,11 +263,11 @@ module menta_loop #(
     // -----------------------------------------------------------------------
     // i(theta) = dc + slope (theta - centre) + sum Re(X_k exp(j k theta)),
     // X_k = Gm_k E_k, theta the drive phase in radians.
-    task automatic load_window(int index);
+    task automatic load_window(int row);
         int  base;
         real emf_real, emf_imag, g_real, g_imag;
 
-        base = (index < windows ? index : windows - 1) * (2 + 2 * harmonics);
+        base = row * (2 + 2 * harmonics);
         current_dc    = gm_dc * (coefficients[base] + gm_offset);
         current_slope = gm_dc * coefficients[base + 1] / (2.0 * PI);
         for (int k = 1; k <= MAX_HARMONICS; k++) begin
@@ -301,49 +347,78 @@ module menta_loop #(
     // to gain times start plus offset, taken once per window and bit before
     // the run. That keeps the run within the CPU budget of the bench.
     task automatic prepare_windows();
-        offset = new[2 * windows];
-        for (int window = 0; window < windows; window++) begin
-            load_window(window);
+        offset = new[2 * rows];
+        for (int row = 0; row < rows; row++) begin
+            load_window(row);
             for (int chosen = 0; chosen < 2; chosen++) begin
-                offset[2 * window + chosen] = window_step(0.0, chosen[0]);
-                gain[chosen] = window_step(1.0, chosen[0]) - offset[2 * window + chosen];
+                offset[2 * row + chosen] = window_step(0.0, chosen[0]);
+                gain[chosen] = window_step(1.0, chosen[0]) - offset[2 * row + chosen];
             end
         end
     endtask
 
+    // Row of the window that starts at this strobe. A change of chop since
+    // the last window starts section 1 or 2 over.
+    function automatic int window_row();
+        if (strobes == 1) begin
+            section = 0;
+            since   = 0;
+        end else if (chop != window_chop) begin
+            section = chop ? 1 : 2;
+            since   = 0;
+            if (section_rows[section] == 0)
+                $fatal(1, "menta_loop: chop toggled at strobe %0d and the EMF file has no rise and fall sections",
+                       strobes - 1);
+        end
+        window_chop = chop;
+        since++;
+        return section_start[section] + (since - 1 < section_rows[section] ? since - 1 : section_rows[section] - 1);
+    endfunction
+
     // -----------------------------------------------------------------------
     // Periods
     // -----------------------------------------------------------------------
+    // The decision is taken at the strobe, the window's step once chop has
+    // settled after the falling edge, because a toggle there sets the
+    // reference and the heater of the window that the strobe opened.
     initial begin
         strobe  = 1'b0;
         bit_out = 1'b0;
         volts        = 0.0;
         strobe_volts = 0.0;
         strobes      = 0;
-        if (!$value$plusargs("model_seed=%d", seed)) seed = 1;
-        if (IDEAL) begin
-            ideal_parameters();
-        end else begin
-            read_parameters();
-            fill_harmonics();
-        end
-        gm_dc = gm_magnitude[1];
-        read_emf();
-        prepare_windows();
+        // An enable left unconnected reads z and runs the loop.
+        #0;
+        if (enable !== 1'b0) begin
+            if (!$value$plusargs("model_seed=%d", seed)) seed = 1;
+            if (IDEAL) begin
+                ideal_parameters();
+            end else begin
+                read_parameters();
+                fill_harmonics();
+            end
+            gm_dc = gm_magnitude[1];
+            read_emf();
+            prepare_windows();
 
-        #(PERIOD_NS * STROBE_RISE / 360.0);
-        forever begin
-            strobe       = 1'b1;
-            strobe_volts = volts;
-            #(DECISION_NS);
-            bit_out = volts > comparator_offset;
-            volts   = volts - kick[bit_out] / capacitance;
-            volts = gain[bit_out] * volts + offset[2 * (strobes < windows ? strobes : windows - 1) + bit_out];
-            if (noise_sigma > 0.0) volts = volts + noise_sigma * gaussian();
-            strobes++;
-            #(PERIOD_NS * (STROBE_FALL - STROBE_RISE) / 360.0 - DECISION_NS);
-            strobe = 1'b0;
-            #(PERIOD_NS * (360.0 - STROBE_FALL + STROBE_RISE) / 360.0);
+            #(PERIOD_NS * STROBE_RISE / 360.0);
+            forever begin
+                strobe       = 1'b1;
+                strobe_volts = volts;
+                #(DECISION_NS);
+                decision = volts > comparator_offset;
+                bit_out  = decision ^ chop;
+                volts    = volts - kick[decision] / capacitance;
+                strobes++;
+                #(PERIOD_NS * (STROBE_FALL - STROBE_RISE) / 360.0 - DECISION_NS);
+                strobe = 1'b0;
+                #(SETTLE_NS);
+                row      = window_row();
+                bit_out  = decision ^ chop;
+                volts = gain[bit_out] * volts + offset[2 * row + bit_out];
+                if (noise_sigma > 0.0) volts = volts + noise_sigma * gaussian();
+                #(PERIOD_NS * (360.0 - STROBE_FALL + STROBE_RISE) / 360.0 - SETTLE_NS);
+            end
         end
     end
 
