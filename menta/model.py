@@ -31,11 +31,15 @@ SOURCES = [ROOT / "model" / "menta_loop.sv", ROOT / "model" / "menta_model_tb.sv
 # ---------------------------------------------------------------------------
 PERIOD       = 1 / 85e3
 STROBE_DEG   = 258.75
+STROBE_FALL_DEG = 303.75
 HARMONICS    = 15
 CONVERSIONS  = 32
 OSR          = {"fast": 64, "precise": 4096}
 SETTLED      = 18           # ETF deck period whose strobe window repeats
 SEED         = 1
+DROP         = 2            # bits left out after a toggle, the model testbench's default
+DROPS        = range(0, 5)
+FAST_COSTS   = 1024         # fast conversions per run of the toggle costs
 
 SOURCE_RESISTANCE = 5000.0  # ohm, thermopile
 BOLTZMANN         = 1.380649e-23
@@ -156,47 +160,108 @@ def window_coefficients(time, emf, start, length, drive_edge, harmonics=HARMONIC
     return np.linalg.solve((basis * weight) @ basis.T, (basis * weight) @ values)
 
 
-def write_emf(path, rows):
-    rows = np.atleast_2d(rows)
-    harmonics = (rows.shape[1] - 2) // 2
-    if rows.shape[1] != 2 + 2 * harmonics or not np.all(np.isfinite(rows)):
-        raise ModelError("EMF coefficients are not dc, slope and harmonic pairs of finite numbers")
-    lines = [f"emf {len(rows)} {harmonics}"] + [" ".join(f"{value:.10e}" for value in row) for row in rows]
+def write_emf(path, rows, rise=None, fall=None):
+    """EMF file of the loop model; rise and fall hold the windows after each toggle."""
+    if (rise is None) != (fall is None):
+        raise ModelError("the EMF after a toggle needs both the rise and the fall windows")
+    sections = [("emf", rows)] + ([("rise", rise), ("fall", fall)] if rise is not None else [])
+    width = np.atleast_2d(rows).shape[1]
+    harmonics = (width - 2) // 2
+    lines = []
+    for name, table in sections:
+        table = np.atleast_2d(table)
+        if width != 2 + 2 * harmonics or table.shape[1] != width or not len(table) \
+                or not np.all(np.isfinite(table)):
+            raise ModelError("EMF coefficients are not dc, slope and harmonic pairs of finite numbers")
+        lines.append(f"emf {len(table)} {harmonics}" if name == "emf" else f"{name} {len(table)}")
+        lines += [" ".join(f"{value:.10e}" for value in row) for row in table]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def inverted(row):
+    """The window row with its AC part turned over, as an ideal switch of the heater would."""
+    row = np.array(row, dtype=float)
+    row[2:] = -row[2:]
+    return row
+
+
 def read_etf_record(path):
-    """time, drive, emf and vdd of the ETF deck's wrdata file."""
+    """time, drive, emf, vdd and chop of the ETF deck's wrdata file."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} not found")
     lines = path.read_text().splitlines()
-    if len(lines) < 3 or len(lines[0].split()) != 4:
-        raise ModelError(f"{path}: expected a header and four columns")
+    if len(lines) < 3 or len(lines[0].split()) != 5:
+        raise ModelError(f"{path}: expected a header and five columns")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
     except ValueError:
         raise ModelError(f"{path}: a field is not a number") from None
-    if data.ndim != 2 or data.shape[1] != 4 or not np.all(np.isfinite(data)):
+    if data.ndim != 2 or data.shape[1] != 5 or not np.all(np.isfinite(data)):
         raise ModelError(f"{path}: garbled rows")
     return data.T
 
 
-def settled_window(time, drive, emf, vdd, period_index=SETTLED):
-    """Coefficients of one settled strobe window, fundamental amplitude and lag."""
+def drive_periods(time, drive, vdd):
+    """Rising drive edges, the period and the number of each edge."""
     rising = measure.edges(time, drive, vdd, rising=True)
     try:
         period = measure.drive_period(rising)
         index = measure.numbered(rising, period, 0.0)
     except MeasureError as error:
         raise ModelError(f"ETF drive: {error}") from None
+    return rising, period, index
+
+
+def period_window(time, emf, rising, period, index, period_index):
+    """Coefficients of the strobe window that opens in the given drive period."""
     where = np.nonzero(index == period_index)[0]
     if not len(where):
         raise ModelError(f"ETF record has no drive edge of period {period_index}")
     edge = rising[where[0]]
-    row = window_coefficients(time, emf, edge + STROBE_DEG / 360 * period, period, edge)
+    return window_coefficients(time, emf, edge + STROBE_DEG / 360 * period, period, edge)
+
+
+def settled_window(time, drive, emf, vdd, period_index=SETTLED):
+    """Coefficients of one settled strobe window, fundamental amplitude and lag."""
+    rising, period, index = drive_periods(time, drive, vdd)
+    row = period_window(time, emf, rising, period, index, period_index)
     amplitude, lag = emf_fundamental(row)
     return row, amplitude, lag
+
+
+def toggle_windows(time, drive, emf, vdd, chop, settled=SETTLED):
+    """Windows from the toggle to the inverted state on, and from the toggle back on.
+
+    chop must rise once and fall once, each at the falling strobe edge of a
+    drive period after the settled window; the windows run from the one that
+    the toggle falls in up to the next toggle, and the fall windows as many
+    again.
+    """
+    rising, period, index = drive_periods(time, drive, vdd)
+    edges = {}
+    for name, sense in (("rise", True), ("fall", False)):
+        found = measure.edges(time, chop, vdd, rising=sense)
+        if len(found) != 1:
+            raise ModelError(f"chop has {len(found)} {'rising' if sense else 'falling'} edges in the ETF record, "
+                             "expected one")
+        before = np.nonzero(rising <= found[0])[0]
+        if not len(before):
+            raise ModelError("chop toggles before the first drive edge")
+        degrees = (found[0] - rising[before[-1]]) / period * 360
+        if abs(degrees - STROBE_FALL_DEG) > 2.0:
+            raise ModelError(f"chop toggles at {degrees:.2f} degrees, not at the falling strobe edge "
+                             f"({STROBE_FALL_DEG} degrees)")
+        edges[name] = int(index[before[-1]])
+    if edges["rise"] <= settled:
+        raise ModelError(f"chop rises in period {edges['rise']}, within the settled window of period {settled}")
+    held = edges["fall"] - edges["rise"]
+    if held < 2:
+        raise ModelError(f"chop is held high for {held} periods, fewer than two")
+    windows = {name: np.array([period_window(time, emf, rising, period, index, edges[name] + k)
+                               for k in range(held)])
+               for name in ("rise", "fall")}
+    return windows["rise"], windows["fall"]
 
 
 def emf_fundamental(row):
@@ -215,6 +280,8 @@ class Blocks:
     parameters: dict        # menta_loop names, SI
     printed:    list        # (name, text) for the bench output
     emf:        np.ndarray  # one strobe window
+    rise:       np.ndarray  # windows from a toggle to the inverted state on
+    fall:       np.ndarray  # windows from a toggle back on
 
 
 def block_parameters(header, netlist, folder, celsius, jobs=2):
@@ -241,7 +308,9 @@ def block_parameters(header, netlist, folder, celsius, jobs=2):
 
     gm, cint, comparator = found["model_gm"], found["cint_cap"], found["model_comparator"]
     chopper, drive = found["chopper_charge"], found["model_etf"]
-    row, amplitude, lag = settled_window(*read_etf_record(folder / "etf.dat"))
+    time, drive_wave, emf, vdd, chop = read_etf_record(folder / "etf.dat")
+    row, amplitude, lag = settled_window(time, drive_wave, emf, vdd)
+    rise, fall = toggle_windows(time, drive_wave, emf, vdd, chop)
 
     # The plates' loads to ground add their series value to the differential capacitance.
     ground = cint["plate_p_ff"] * cint["plate_n_ff"] / (cint["plate_p_ff"] + cint["plate_n_ff"])
@@ -293,7 +362,11 @@ def block_parameters(header, netlist, folder, celsius, jobs=2):
         ("emf_lag_deg",          f"{lag:.4f}"),
         ("emf_dc_mv",            f"{row[0] * 1e3:.4f}"),
     ]
-    return Blocks(parameters, printed, row)
+    for name, table, settled_lag in (("rise", rise, lag - 180.0), ("fall", fall, lag)):
+        for k in (1, 2):
+            shift = (emf_fundamental(table[k])[1] - settled_lag + 180.0) % 360.0 - 180.0
+            printed.append((f"emf_{name}_window{k}_lag_shift_deg", f"{shift:.4f}"))
+    return Blocks(parameters, printed, row, rise, fall)
 
 
 def check_parameters(parameters):
@@ -338,23 +411,34 @@ def read_parameters(path):
 # Icarus
 # ---------------------------------------------------------------------------
 
-def compile_model(folder):
+def compile_model(folder, drop=DROP):
+    """The model testbench with the decimators leaving out drop bits after a toggle."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise ModelError(f"{tool} not found")
-    binary = Path(folder) / "menta_model.vvp"
-    done = subprocess.run(["iverilog", "-g2012", "-o", str(binary), *map(str, SOURCES)],
-                          capture_output=True, text=True)
+    if drop not in DROPS:
+        raise ModelError(f"drop must be one of {', '.join(map(str, DROPS))}, not {drop!r}")
+    binary = Path(folder) / f"menta_model_drop{drop}.vvp"
+    done = subprocess.run(["iverilog", "-g2012", f"-Pmenta_model_tb.DROP={drop}", "-s", "menta_model_tb",
+                           "-o", str(binary), *map(str, SOURCES)], capture_output=True, text=True)
     if done.returncode != 0:
         raise ModelError(f"iverilog failed: {done.stderr.strip()[:400]}")
     return binary
 
 
-def run_model(binary, parameters_path, emf_path, seed=SEED, conversions=None, periods=None, trace=None):
+def run_model(binary, parameters_path, emf_path, seed=SEED, conversions=None, periods=None, trace=None,
+              chop=None, held_chop=0, fast_conversions=None):
+    """vvp of the model testbench; chop runs its decimators chopped, held_chop holds the loops' chop."""
+    if held_chop not in (0, 1):
+        raise ModelError(f"held chop must be 0 or 1, not {held_chop!r}")
     arguments = ["vvp", "-n", str(binary), f"+model_params={parameters_path}", f"+model_emf={emf_path}",
-                 f"+model_seed={seed}"]
+                 f"+model_seed={seed}", f"+model_held_chop={held_chop}"]
+    if chop:
+        arguments.append("+model_chop=1")
     if conversions:
         arguments.append(f"+model_conversions={conversions}")
+    if fast_conversions is not None:
+        arguments.append(f"+model_fast_conversions={fast_conversions}")
     if periods:
         arguments += [f"+model_periods={periods}", f"+model_trace={trace}"]
     done = subprocess.run(arguments, capture_output=True, text=True)
@@ -364,8 +448,25 @@ def run_model(binary, parameters_path, emf_path, seed=SEED, conversions=None, pe
     return output
 
 
-def conversions_of(text, wanted=CONVERSIONS):
-    """{(loop, mode): [phase in degrees]} from the conversion lines of a run."""
+HEADER = re.compile(r"(?m)^decimator drop (\d+) chop ([01])\s*$")
+
+
+def full_scale(mode, drop=0, chopped=False):
+    """Count of a density of one: N (N - 2 drop) chopped, N^2 otherwise."""
+    osr = OSR[mode]
+    return osr * (osr - 2 * drop) if chopped else osr * osr
+
+
+def conversions_of(text, wanted=CONVERSIONS, wanted_fast=None):
+    """{(loop, mode): [phase in degrees]} from the conversion lines of a run.
+
+    The run's first line gives the decimators' drop and whether the model's
+    ran chopped, which sets their full scale; the ideal loop's never chop.
+    """
+    header = HEADER.findall(text)
+    if len(header) != 1:
+        raise ModelError("the run printed no single 'decimator drop K chop C' line")
+    drop, chopped = int(header[0][0]), header[0][1] == "1"
     found = {(loop, mode): [] for loop in ("model", "ideal") for mode in OSR}
     for line in text.splitlines():
         words = line.split()
@@ -376,12 +477,15 @@ def conversions_of(text, wanted=CONVERSIONS):
         values = found[(words[1], words[2])]
         if int(words[3]) != len(values):
             raise ModelError(f"conversion {words[3]} of {words[1]} {words[2]} is out of order")
-        osr = OSR[words[2]]
-        values.append(45.0 + 67.5 * int(words[4]) / osr ** 2)
-    for key in (("model", "precise"), ("ideal", "precise")):
-        if len(found[key]) < wanted:
-            raise ModelError(f"{len(found[key])} conversions of {' '.join(key)}, fewer than {wanted}")
-    return {key: np.array(values[:wanted]) if len(values) >= wanted else np.array(values)
+        scale = full_scale(words[2], drop, chopped and words[1] == "model")
+        values.append(45.0 + 67.5 * int(words[4]) / scale)
+    counts = {key: wanted for key in found}
+    if wanted_fast is not None:
+        counts.update({("model", "fast"): wanted_fast, ("ideal", "fast"): wanted_fast})
+    for key in (("model", "precise"), ("ideal", "precise")) if wanted_fast is None else found:
+        if len(found[key]) < counts[key]:
+            raise ModelError(f"{len(found[key])} conversions of {' '.join(key)}, fewer than {counts[key]}")
+    return {key: np.array(values[:counts[key]]) if len(values) >= counts[key] else np.array(values)
             for key, values in found.items()}
 
 
@@ -393,17 +497,29 @@ class Conversion:
     precise:     float      # mean phases
     fast:        float
     ideal:       float
+    ideal_fast:  float = math.nan
 
 
-def summary(found, wanted=CONVERSIONS):
+def summary(found, wanted=CONVERSIONS, wanted_fast=None):
+    counts = {key: wanted for key in found}
+    if wanted_fast is not None:
+        counts.update({("model", "fast"): wanted_fast, ("ideal", "fast"): wanted_fast})
     for key in found:
-        if len(found[key]) < wanted:
-            raise ModelError(f"{len(found[key])} conversions of {' '.join(key)}, fewer than {wanted}")
+        if len(found[key]) < counts[key]:
+            raise ModelError(f"{len(found[key])} conversions of {' '.join(key)}, fewer than {counts[key]}")
     precise, fast = found[("model", "precise")], found[("model", "fast")]
     ideal = found[("ideal", "precise")]
-    return Conversion(error=float(np.mean(precise - ideal)), precise_rms=float(np.std(precise)),
-                      fast_rms=float(np.std(fast)), precise=float(np.mean(precise)),
-                      fast=float(np.mean(fast)), ideal=float(np.mean(ideal)))
+
+    # a mode that was not asked for reads as nan
+    def mean(values):
+        return float(np.mean(values)) if len(values) else math.nan
+
+    def rms(values):
+        return float(np.std(values)) if len(values) else math.nan
+
+    return Conversion(error=mean(precise - ideal), precise_rms=rms(precise), fast_rms=rms(fast),
+                      precise=mean(precise), fast=mean(fast), ideal=mean(ideal),
+                      ideal_fast=mean(found[("ideal", "fast")]))
 
 
 def worst(errors):
@@ -428,12 +544,14 @@ def offset_cases(parameters):
     return cases
 
 
-def simulate(binary, folder, name, parameters, emf_path, seed=SEED, wanted=CONVERSIONS):
+def simulate(binary, folder, name, parameters, emf_path, seed=SEED, wanted=CONVERSIONS, chop=False,
+             wanted_fast=None):
     path = Path(folder) / f"{name}.params"
     write_parameters(path, parameters)
-    output = run_model(binary, path, emf_path, seed=seed, conversions=wanted)
+    output = run_model(binary, path, emf_path, seed=seed, conversions=wanted, chop=chop,
+                       fast_conversions=wanted_fast)
     (Path(folder) / f"{name}.log").write_text(output)
-    return summary(conversions_of(output, wanted), wanted)
+    return summary(conversions_of(output, wanted, wanted_fast), wanted, wanted_fast)
 
 
 # ---------------------------------------------------------------------------
@@ -489,8 +607,15 @@ def read_trace(path, strobes):
     return data[:strobes]
 
 
-def agreement(waves, parameters, folder, binary=None):
-    """Model on the EMF of a transistor loop record, corrected as the record is."""
+def agreement(waves, parameters, folder, binary=None, chop=0):
+    """Model on the EMF of a transistor loop record, corrected as the record is.
+
+    chop is the record's state, held for the run. The record's EMF in the
+    inverted state already comes from the inverted drive, so it is used as it
+    is, and the model's select is its decision inverted.
+    """
+    if chop not in (0, 1):
+        raise ModelError(f"chop must be 0 or 1, not {chop!r}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     rows, references, period = record_windows(waves)
@@ -500,15 +625,15 @@ def agreement(waves, parameters, folder, binary=None):
     binary = binary or compile_model(folder)
     strobes = len(rows) + 1
     run_model(binary, folder / "agreement.params", folder / "agreement.emf",
-              periods=strobes, trace=folder / "agreement.trace")
+              periods=strobes, trace=folder / "agreement.trace", held_chop=chop)
     trace = read_trace(folder / "agreement.trace", strobes)
 
     # trace line n is record strobe n + FIRST_IDEAL_STROBE
     first = measure.WARMUP - measure.FIRST_IDEAL_STROBE
     chosen = slice(first, first + measure.STROBES)
     try:
-        model = measure.density(trace[chosen, 2], trace[chosen, 1][:measure.WINDOWS].astype(int))
-        ideal = measure.density(trace[chosen, 4], trace[chosen, 3][:measure.WINDOWS].astype(int))
+        model = measure.density(trace[chosen, 2], trace[chosen, 1][:measure.WINDOWS].astype(int), chop=chop)
+        ideal = measure.density(trace[chosen, 4], trace[chosen, 3][:measure.WINDOWS].astype(int), chop=chop)
     except MeasureError as error:
         raise ModelError(f"model on the record: {error}") from None
 
@@ -646,26 +771,66 @@ def environment(name):
     return value
 
 
+def offset_share(readings):
+    """(case, distance) of the offset case farthest from the zero-offset reading."""
+    if "nominal" not in readings:
+        raise ModelError("no zero-offset reading")
+    nominal = readings["nominal"]
+    return worst({name: value - nominal for name, value in readings.items() if name != "nominal"})
+
+
+def run_cases(jobs, workers=2):
+    """{name: Conversion} of simulate calls given as {name: (arguments, keywords)}."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(simulate, *arguments, **keywords)
+                   for name, (arguments, keywords) in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
 def bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
     celsius = float(environment("SIGNOFF_TEMP"))
     tetf = float(os.environ.get("SIGNOFF_TETF", celsius))
     seed = int(os.environ.get("SIGNOFF_SEED") or SEED)
+    try:
+        costs = float(os.environ.get("SIGNOFF_COSTS", "0"))
+    except ValueError:
+        costs = math.nan
+    if costs not in (0.0, 1.0):
+        raise ModelError(f"SIGNOFF_COSTS is {os.environ['SIGNOFF_COSTS']!r}, expected 0 or 1")
 
     blocks = block_parameters(header, netlist, folder, celsius)
-    write_emf(folder / "model.emf", blocks.emf)
+    emf = folder / "model.emf"
+    switched = folder / "switched.emf"
+    write_emf(emf, blocks.emf, blocks.rise, blocks.fall)
+    write_emf(switched, blocks.emf, [inverted(blocks.emf)], [blocks.emf])
     binary = compile_model(folder)
 
+    # Unchopped conversions, with noise
     cases = {"nominal": blocks.parameters, **offset_cases(blocks.parameters)}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {name: pool.submit(simulate, binary, folder, name, case, folder / "model.emf", seed)
-                   for name, case in cases.items()}
-        results = {name: future.result() for name, future in futures.items()}
+    jobs = {name: ((binary, folder, name, case, emf, seed), {}) for name, case in cases.items()}
 
-    nominal = results.pop("nominal")
-    case, offset_error = worst({name: result.error for name, result in results.items()})
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # Chopped conversions with the EMF after each toggle, and with the EMF switched at once
+    for name, path in (("chopped", emf), ("chopped_switched", switched)):
+        jobs[name] = ((binary, folder, name, blocks.parameters, path, seed),
+                      {"chop": True, "wanted_fast": FAST_COSTS})
+
+    # Offset share without noise, chopped and not
+    for name, case in cases.items():
+        quiet = dict(case, noise_density=0.0)
+        for chopped in (False, True):
+            label = f"quiet_{'chopped_' if chopped else ''}{name}"
+            jobs[label] = ((binary, folder, label, quiet, emf, seed), {"chop": chopped, "wanted_fast": 0})
+    results = run_cases(jobs)
+
+    nominal = results["nominal"]
+    case, offset_error = worst({name: results[name].error for name in cases if name != "nominal"})
+    chopped, switched_result = results["chopped"], results["chopped_switched"]
+    share = {state: offset_share({name: results[f"quiet_{'chopped_' if state else ''}{name}"].precise
+                                  for name in cases})
+             for state in (False, True)}
+
     lines = [
         ("precise_error_deg",         f"{abs(nominal.error):.5f}"),
         ("precise_rms_deg",           f"{nominal.precise_rms:.5f}"),
@@ -678,15 +843,76 @@ def bench():
         ("temperature_c",             f"{temperature(nominal.precise):.4f}"),
         ("tetf_c",                    f"{tetf:g}"),
     ]
-    lines += [(f"error_{name}_deg", f"{result.error:.5f}") for name, result in results.items()]
+    lines += [(f"error_{name}_deg", f"{results[name].error:.5f}") for name in cases if name != "nominal"]
     lines += [("comparator_offset_3sigma_mv", f"{COMPARATOR_OFFSET_3SIGMA * 1e3:g}"),
               ("gm_offset_3sigma_mv",         f"{GM_OFFSET_3SIGMA * 1e3:g}")]
+
+    # Chopped mode
+    lines += [
+        ("chopped_offset_share_deg",          f"{abs(share[True][1]):.5f}"),
+        ("unchopped_offset_share_deg",        f"{abs(share[False][1]):.5f}"),
+        ("signed_chopped_offset_share_deg",   f"{share[True][1]:.5f}"),
+        ("signed_unchopped_offset_share_deg", f"{share[False][1]:.5f}"),
+        ("chopped_precise_phase_deg",         f"{chopped.precise:.5f}"),
+        ("chopped_fast_phase_deg",            f"{chopped.fast:.5f}"),
+        ("chopped_precise_error_deg",         f"{chopped.error:.5f}"),
+        ("chopped_fast_error_deg",            f"{chopped.fast - chopped.ideal_fast:.5f}"),
+        ("chopped_precise_rms_deg",           f"{chopped.precise_rms:.5f}"),
+        ("chopped_fast_rms_deg",              f"{chopped.fast_rms:.5f}"),
+        ("chopped_temperature_c",             f"{temperature(chopped.precise):.4f}"),
+        ("toggle_cost_precise_deg",           f"{chopped.precise - switched_result.precise:.5f}"),
+        ("toggle_cost_fast_deg",              f"{chopped.fast - switched_result.fast:.5f}"),
+        ("drop",                              f"{DROP}"),
+        ("chopped_fast_conversions",          f"{FAST_COSTS}"),
+    ]
+    if costs:
+        lines += drop_costs(folder, blocks, emf, switched, seed)
     lines += blocks.printed
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     lines += [("conversions", f"{CONVERSIONS}"), ("seed", f"{seed}"),
               ("cpu_s", f"{cpu.ru_utime + cpu.ru_stime:.1f}")]
     print(f"worst offset case: {case}")
+    print(f"worst offset case, chopped and without noise: {share[True][0]}")
     for name, value in lines:
         print(f"{name} = {value}")
+
+
+def drop_costs(folder, blocks, emf, switched, seed):
+    """Chopped readings for every drop, with the toggle's EMF and switched at once, and the fast offset share."""
+    jobs = {}
+    binaries = {drop: compile_model(folder, drop) for drop in DROPS}
+    for drop in DROPS:
+        for kind, path in (("toggle", emf), ("switched", switched)):
+            name = f"cost_{kind}_drop{drop}"
+            jobs[name] = ((binaries[drop], folder, name, blocks.parameters, path, seed),
+                          {"chop": True, "wanted_fast": 2 * FAST_COSTS})
+    cases = {"nominal": blocks.parameters, **offset_cases(blocks.parameters)}
+    for name, case in cases.items():
+        for chopped in (False, True):
+            label = f"fast_{'chopped_' if chopped else ''}{name}"
+            jobs[label] = ((binaries[DROP], folder, label, case, emf, seed),
+                           {"chop": chopped, "wanted": 0, "wanted_fast": 2 * FAST_COSTS})
+    results = run_cases(jobs)
+
+    lines = []
+    for drop in DROPS:
+        toggle, switched_result = results[f"cost_toggle_drop{drop}"], results[f"cost_switched_drop{drop}"]
+        lines += [
+            (f"drop{drop}_precise_error_deg",       f"{toggle.error:.5f}"),
+            (f"drop{drop}_fast_error_deg",          f"{toggle.fast - toggle.ideal_fast:.5f}"),
+            (f"drop{drop}_precise_rms_deg",         f"{toggle.precise_rms:.5f}"),
+            (f"drop{drop}_fast_rms_deg",            f"{toggle.fast_rms:.5f}"),
+            (f"drop{drop}_toggle_cost_precise_deg", f"{toggle.precise - switched_result.precise:.5f}"),
+            (f"drop{drop}_toggle_cost_fast_deg",    f"{toggle.fast - switched_result.fast:.5f}"),
+            (f"drop{drop}_switched_fast_error_deg", f"{switched_result.fast - switched_result.ideal_fast:.5f}"),
+        ]
+    for chopped in (False, True):
+        prefix = "chopped_" if chopped else "unchopped_"
+        case, distance = offset_share({name: results[f"fast_{'chopped_' if chopped else ''}{name}"].fast
+                                       for name in cases})
+        lines.append((f"{prefix}fast_offset_share_deg", f"{abs(distance):.5f}"))
+    lines.append(("cost_fast_conversions", f"{2 * FAST_COSTS}"))
+    return lines
 
 
 def bench_at(celsius, out, needed):
@@ -706,21 +932,27 @@ def bench_at(celsius, out, needed):
     return corner, values
 
 
-def conv(mode, celsius):
+def conv(mode, celsius, chop=0):
     """make conv: the model bench at the corner nearest in temperature, ETF at that temperature."""
     if mode not in OSR:
         raise ModelError(f"MODE must be one of {', '.join(OSR)}")
     if not -40.0 <= celsius <= 125.0:
         raise ModelError("TEMP must lie within -40 to 125 C")
+    if chop not in (0, 1):
+        raise ModelError("CHOP must be 0 or 1")
+    prefix = "chopped_" if chop else ""
     corner, values = bench_at(celsius, ROOT / "build" / "conv",
-                              (f"{mode}_phase_deg", f"{mode}_rms_deg", "precise_phase_deg"))
-    phase = values[f"{mode}_phase_deg"]
+                              (f"{prefix}{mode}_phase_deg", f"{prefix}{mode}_rms_deg", "precise_phase_deg"))
+    phase = values[f"{prefix}{mode}_phase_deg"]
     print(f"corner = {corner}")
     print(f"tetf_c = {celsius:g}")
     print(f"osr = {OSR[mode]}")
+    print(f"chop = {chop}")
+    if chop:
+        print(f"drop = {DROP}")
     print(f"phase_deg = {phase:.4f}")
     print(f"temperature_c = {temperature(phase):.3f}")
-    print(f"rms_deg = {values[f'{mode}_rms_deg']:.4f}")
+    print(f"rms_deg = {values[f'{prefix}{mode}_rms_deg']:.4f}")
 
 
 def main(argv=None):
@@ -729,10 +961,11 @@ def main(argv=None):
     converter = commands.add_parser("conv", help="one conversion mode at a temperature")
     converter.add_argument("--mode", required=True)
     converter.add_argument("--temp", required=True, type=float)
+    converter.add_argument("--chop", type=int, default=0)
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "conv":
-            conv(arguments.mode, arguments.temp)
+            conv(arguments.mode, arguments.temp, arguments.chop)
         else:
             bench()
     except (ModelError, MeasureError) as error:

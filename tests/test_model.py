@@ -87,6 +87,48 @@ def test_leak_with_gm_offset_moves_phase(binary, tmp_path, offset, sign):
     assert sign * (moved.precise - plain.precise) > 0.01
 
 
+def switched(row):
+    """EMF file sections of a heater that turns over at once at each toggle."""
+    return {"rise": [model.inverted(row)], "fall": [row]}
+
+
+def convert_chopped(binary, folder, parameters, row, conversions=2):
+    model.write_emf(folder / "chopped.emf", row, **switched(row))
+    return model.simulate(binary, folder, "chopped", parameters, folder / "chopped.emf",
+                          wanted=conversions, chop=True)
+
+
+@needs_icarus
+@pytest.mark.parametrize("phase", [60.0, 97.0])
+def test_chopped_ideal_loop_reads_sine_law(binary, tmp_path, phase):
+    # Without noise the state at each toggle repeats, which leaves up to two counts.
+    result = convert_chopped(binary, tmp_path, ideal_parameters(), sinusoid(phase))
+    assert result.precise == pytest.approx(sine_law(phase), abs=0.05)
+
+
+@needs_icarus
+@pytest.mark.parametrize("offset", [2.5e-3, -2.5e-3])
+def test_chopping_cancels_leak_with_gm_offset(binary, tmp_path, offset):
+    plain = convert(binary, tmp_path, ideal_parameters(rout=5e7), sinusoid(75.0))
+    moved = convert(binary, tmp_path, ideal_parameters(rout=5e7, gm_offset=offset), sinusoid(75.0))
+    chopped = convert_chopped(binary, tmp_path, ideal_parameters(rout=5e7), sinusoid(75.0))
+    chopped_moved = convert_chopped(binary, tmp_path, ideal_parameters(rout=5e7, gm_offset=offset),
+                                    sinusoid(75.0))
+    assert abs(moved.precise - plain.precise) > 0.2
+    assert abs(chopped_moved.precise - chopped.precise) < 0.35 * abs(moved.precise - plain.precise)
+
+
+@needs_icarus
+def test_chop_toggles_every_half_conversion(binary, tmp_path):
+    # A heater that never turns over reads the mirror of the sine law, so
+    # the toggles must fall where the decimator turns its count over.
+    row = sinusoid(75.0)
+    model.write_emf(tmp_path / "stuck.emf", row, rise=[row], fall=[row])
+    stuck = model.simulate(binary, tmp_path, "stuck", ideal_parameters(), tmp_path / "stuck.emf",
+                           wanted=2, chop=True)
+    assert abs(stuck.precise - sine_law(75.0)) > 5.0
+
+
 @needs_icarus
 def test_comparator_offset_without_leak_changes_nothing(binary, tmp_path):
     result = convert(binary, tmp_path, ideal_parameters(comparator_offset=2e-3), sinusoid(75.0))
@@ -150,6 +192,39 @@ def test_garbled_emf_file_fails(binary, tmp_path, text):
         model.run_model(binary, tmp_path / "test.params", tmp_path / "bad.emf", conversions=1)
 
 
+@needs_icarus
+@pytest.mark.parametrize("tail", ["rise 1\n0 0 1 1\n", "rise 1\n0 0 1 1\nfell 1\n0 0 1 1\n",
+                                  "rise 2\n0 0 1 1\nfall 1\n0 0 1 1\n",
+                                  "rise 1\n0 0 1 1\nfall 1\n0 0 1 1\nfall 1\n0 0 1 1\n"])
+def test_garbled_toggle_sections_fail(binary, tmp_path, tail):
+    model.write_parameters(tmp_path / "test.params", ideal_parameters())
+    (tmp_path / "bad.emf").write_text("emf 1 1\n0 0 1 1\n" + tail)
+    with pytest.raises(ModelError, match="FATAL"):
+        model.run_model(binary, tmp_path / "test.params", tmp_path / "bad.emf", conversions=1)
+
+
+@needs_icarus
+def test_chop_without_toggle_sections_fails(binary, tmp_path):
+    model.write_parameters(tmp_path / "test.params", ideal_parameters())
+    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    with pytest.raises(ModelError, match="no rise and fall"):
+        model.run_model(binary, tmp_path / "test.params", tmp_path / "test.emf", conversions=1, chop=True)
+
+
+def test_write_emf_needs_both_sections(tmp_path):
+    with pytest.raises(ModelError, match="both"):
+        model.write_emf(tmp_path / "test.emf", sinusoid(75.0), rise=[sinusoid(255.0)])
+
+
+def test_inverted_row_turns_ac_over_only():
+    row = sinusoid(75.0, dc=1e-3)
+    row[1] = 2e-6
+    flipped = model.inverted(row)
+    assert flipped[:2] == pytest.approx(row[:2])
+    assert flipped[2:] == pytest.approx(-row[2:])
+    assert model.emf_fundamental(flipped)[1] == pytest.approx(75.0 - 180.0)
+
+
 def test_parameters_round_trip(tmp_path):
     parameters = ideal_parameters(lag1=0.25, inject=-1e-18)
     model.write_parameters(tmp_path / "p.params", parameters)
@@ -200,19 +275,67 @@ def test_window_outside_record_fails():
 
 def test_etf_record_garbled_fails(tmp_path):
     path = tmp_path / "etf.dat"
-    path.write_text("time v(drive) v(emf) v(vdd)\n0 0 0 1.8\n1e-9 0 x 1.8\n")
+    path.write_text("time v(drive) v(emf) v(vdd) v(chop)\n0 0 0 1.8 0\n1e-9 0 x 1.8 0\n")
     with pytest.raises(ModelError, match="not a number"):
         model.read_etf_record(path)
     with pytest.raises(ModelError, match="not found"):
         model.read_etf_record(tmp_path / "absent.dat")
 
 
+def test_etf_record_without_chop_fails(tmp_path):
+    path = tmp_path / "etf.dat"
+    path.write_text("time v(drive) v(emf) v(vdd)\n0 0 0 1.8\n1e-9 0 0 1.8\n")
+    with pytest.raises(ModelError, match="five columns"):
+        model.read_etf_record(path)
+
+
+def toggled_record(rise_deg=303.75, rise_period=20, held=10, lag=75.0, periods=42):
+    """ETF record whose sinusoidal EMF turns over while chop is high."""
+    period = loop_record.PERIOD
+    starts = np.arange(periods + 1) * period
+    rise = (rise_period + rise_deg / 360) * period
+    marks = np.concatenate([starts, starts + period / 2, [rise, rise + held * period]])
+    time = np.union1d(np.arange(periods * 400 + 1) * period / 400,
+                      np.concatenate([marks, marks + loop_record.RAMP]))
+    drive = loop_record.VDD * loop_record.pulse(time, starts, starts + period / 2)
+    chop = loop_record.VDD * loop_record.pulse(time, [rise], [rise + held * period])
+    sign = np.where(chop > loop_record.VDD / 2, -1.0, 1.0)
+    emf = 2e-4 + 80e-6 * sign * np.sin(2 * math.pi * time / period - math.radians(lag))
+    return time, drive, emf, np.full_like(time, loop_record.VDD), chop
+
+
+def test_toggle_windows_follow_chop():
+    rise, fall = model.toggle_windows(*toggled_record())
+    assert len(rise) == len(fall) == 10
+    for table, lag in ((rise, 75.0 - 180.0), (fall, 75.0)):
+        for row in table[1:]:
+            assert model.emf_fundamental(row)[1] == pytest.approx(lag, abs=0.03)
+            assert row[0] == pytest.approx(2e-4, rel=1e-3)
+        # the toggle's own window holds both states
+        assert model.emf_fundamental(table[0])[0] < 0.95 * 80e-6
+
+
+@pytest.mark.parametrize("changes, message", [({"rise_deg": 200.0}, "falling strobe edge"),
+                                              ({"rise_period": 15}, "settled window"),
+                                              ({"held": 1}, "fewer than two")])
+def test_toggle_windows_refuse_other_timing(changes, message):
+    with pytest.raises(ModelError, match=message):
+        model.toggle_windows(*toggled_record(**changes))
+
+
+def test_toggle_windows_need_one_toggle_each_way():
+    time, drive, emf, vdd, chop = toggled_record()
+    with pytest.raises(ModelError, match="0 rising edges"):
+        model.toggle_windows(time, drive, emf, vdd, np.zeros_like(chop))
+
+
 # ---------------------------------------------------------------------------
 # Conversions and the worst case
 # ---------------------------------------------------------------------------
 
-def conversion_text(model_counts, ideal_counts, mode="precise"):
-    lines = [f"conversion model {mode} {i} {count}" for i, count in enumerate(model_counts)]
+def conversion_text(model_counts, ideal_counts, mode="precise", header="decimator drop 2 chop 0"):
+    lines = [header] if header else []
+    lines += [f"conversion model {mode} {i} {count}" for i, count in enumerate(model_counts)]
     lines += [f"conversion ideal {mode} {i} {count}" for i, count in enumerate(ideal_counts)]
     return "\n".join(lines)
 
@@ -228,7 +351,7 @@ def test_count_of_constant_density():
 def test_summary_rms_and_signed_error():
     n = model.OSR["precise"]
     text = conversion_text([n * n // 2, n * n // 2 + 2 * n * n // 675], [n * n // 2] * 2)
-    text += "\n" + conversion_text([64 * 64 // 2] * 2, [64 * 64 // 2] * 2, mode="fast")
+    text += "\n" + conversion_text([64 * 64 // 2] * 2, [64 * 64 // 2] * 2, mode="fast", header=None)
     result = model.summary(model.conversions_of(text, wanted=2), wanted=2)
     step = 67.5 * (2 * n * n // 675) / n ** 2
     assert result.error == pytest.approx(step / 2)
@@ -243,6 +366,31 @@ def test_garbled_conversion_fails(line):
         model.conversions_of(line, wanted=1)
 
 
+@pytest.mark.parametrize("drop", [1, 3])
+def test_chopped_count_reads_on_its_own_full_scale(drop):
+    n = model.OSR["precise"]
+    text = conversion_text([n * (n - 2 * drop) // 4] * 2, [n * n // 4] * 2, header=f"decimator drop {drop} chop 1")
+    found = model.conversions_of(text, wanted=2)
+    assert found[("model", "precise")] == pytest.approx([45 + 16.875] * 2)
+    assert found[("ideal", "precise")] == pytest.approx([45 + 16.875] * 2)
+    unchopped = model.conversions_of(text.replace("chop 1", "chop 0"), wanted=2)
+    assert unchopped[("model", "precise")][0] == pytest.approx(45 + 16.875 * (n - 2 * drop) / n)
+
+
+@pytest.mark.parametrize("header", [None, "decimator drop x chop 1", "decimator drop 2 chop 2"])
+def test_run_without_its_decimator_line_fails(header):
+    with pytest.raises(ModelError, match="decimator drop"):
+        model.conversions_of(conversion_text([100] * 2, [100] * 2, header=header), wanted=2)
+
+
+def test_fast_conversions_counted_on_their_own():
+    text = conversion_text([64 * 64 // 2] * 3, [64 * 64 // 2] * 3, mode="fast")
+    found = model.conversions_of(text, wanted=0, wanted_fast=3)
+    assert len(found[("model", "fast")]) == 3
+    with pytest.raises(ModelError, match="fewer than 4"):
+        model.conversions_of(text, wanted=0, wanted_fast=4)
+
+
 def test_too_few_conversions_fail():
     with pytest.raises(ModelError, match="fewer than 2"):
         model.conversions_of(conversion_text([100], [100]), wanted=2)
@@ -252,6 +400,18 @@ def test_too_few_conversions_fail():
                                          ({"a": 0.2, "b": 0.1}, "a"), ({"a": 0.1, "b": 0.2}, "b")])
 def test_worst_offset_case_either_order(errors, key):
     assert model.worst(errors) == (key, errors[key])
+
+
+@pytest.mark.parametrize("readings, key", [
+    ({"nominal": 90.0, "a": 90.3, "b": 89.5}, "b"), ({"nominal": 90.0, "a": 89.5, "b": 90.3}, "a"),
+    ({"b": 90.2, "nominal": 90.0, "a": 90.1}, "b")])
+def test_offset_share_is_farthest_case(readings, key):
+    assert model.offset_share(readings) == (key, pytest.approx(readings[key] - 90.0))
+
+
+def test_offset_share_without_nominal_fails():
+    with pytest.raises(ModelError, match="zero-offset"):
+        model.offset_share({"a": 90.0, "b": 91.0})
 
 
 def test_offset_cases_cover_four_signs():
@@ -345,6 +505,23 @@ def test_agreement_on_ideal_record(binary, tmp_path):
 
 
 @needs_icarus
+def test_agreement_held_inverted_reads_same_phase(binary, tmp_path):
+    columns = loop_record.record(75.0)
+    straight = measure.Waves(*columns.T)
+    columns = columns.copy()
+    emf = columns[:, 6]
+    columns[:, 6] = 2 * loop_record.EMF_DC - emf
+    flipped = measure.Waves(*columns.T)
+    first = model.agreement(straight, ideal_parameters(), tmp_path / "straight", binary)
+    second = model.agreement(flipped, ideal_parameters(), tmp_path / "inverted", binary, chop=1)
+    assert second.phase == pytest.approx(first.phase, abs=0.01)
+    assert second.ideal_phase == pytest.approx(first.ideal_phase, abs=0.01)
+    assert second.step == pytest.approx(-first.step, rel=2e-3)
+    with pytest.raises(ModelError):
+        model.agreement(flipped, ideal_parameters(), tmp_path / "wrong", binary, chop=0)
+
+
+@needs_icarus
 def test_agreement_short_record_fails(binary, tmp_path):
     columns = loop_record.record(75.0)
     waves = measure.Waves(*columns[columns[:, 0] < 100 * model.PERIOD].T)
@@ -412,3 +589,21 @@ def test_write_inputs_plusargs(tmp_path):
                          f"+model_emf={tmp_path / 'inputs' / 'typical.emf'}", "+model_seed=7"]
     assert model.read_parameters(tmp_path / "inputs" / "typical.params") == pytest.approx(model.TYPICAL)
     assert (tmp_path / "inputs" / "typical.emf").read_text().startswith(f"emf 1 {model.HARMONICS}\n")
+
+
+@pytest.mark.parametrize("chop, phase", [(0, "75.2500"), (1, "75.1000")])
+def test_conv_reads_the_chosen_state(tmp_path, monkeypatch, capsys, chop, phase):
+    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\nprecise_rms_deg = 0.054\n"
+                 "chopped_precise_phase_deg = 75.10\nchopped_precise_rms_deg = 0.044\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    model.conv("precise", 27.0, chop)
+    printed = model.figures_of(capsys.readouterr().out)
+    assert f"{printed['phase_deg']:.4f}" == phase
+    assert printed["chop"] == chop
+
+
+def test_conv_without_chopped_figure_fails(tmp_path, monkeypatch):
+    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\nprecise_rms_deg = 0.054\n")
+    monkeypatch.setattr(model, "ROOT", tmp_path)
+    with pytest.raises(ModelError, match="chopped_precise_phase_deg"):
+        model.conv("precise", 27.0, 1)
