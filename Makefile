@@ -10,11 +10,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER  ?= tt
 MODE    ?= precise
 TEMP    ?= 27
+CHOP    ?= 0
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
-        model conv datasheet crossed flow test pytest signoff clean
+        model conv chop-costs datasheet crossed flow test pytest signoff clean
 
 all: setup etf loop
 
@@ -83,8 +84,13 @@ model: etf gds
 # Conversion by the model at one temperature
 # ---------------------------------------------------------------------------
 # Block parameters come from the corner nearest TEMP, the ETF from TEMP.
+# CHOP=1 reads the chopped conversion.
 conv: etf gds
-	$(PY) -m menta.model conv --mode $(MODE) --temp $(TEMP)
+	$(PY) -m menta.model conv --mode $(MODE) --temp $(TEMP) --chop $(CHOP)
+
+# Chopped readings for every DROP, with the EMF after a toggle and switched at once
+chop-costs: etf gds
+	$(SIGNOFF) sim signoff/menta.toml model --corner $(CORNER) --samples 0 --at costs=1
 
 # Model over -40 to 125 C and the datasheet plots, outside CI
 datasheet: etf gds
