@@ -15,7 +15,7 @@ CHOP    ?= 0
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
-        model conv chop-costs datasheet crossed flow test pytest signoff clean
+        model conv chop-costs datasheet datasheet-offsets crossed flow test pytest signoff clean
 
 all: setup etf loop
 
@@ -95,6 +95,10 @@ chop-costs: etf gds
 # Model over -40 to 125 C and the datasheet plots, outside CI
 datasheet: etf gds
 	$(PY) -m menta.datasheet sweep
+
+# Offset share against offset at ss_hot, chopped and unchopped, outside CI
+datasheet-offsets: etf gds
+	$(PY) -m menta.datasheet offsets
 
 # ---------------------------------------------------------------------------
 # Crossed corners, outside CI

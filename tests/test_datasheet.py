@@ -50,3 +50,47 @@ def test_table_wrong_columns_fail(tmp_path):
     path.write_text("temp_c,corner\n27,tt\n")
     with pytest.raises(ModelError, match="expected the columns"):
         datasheet.read_table(path)
+
+
+# ---------------------------------------------------------------------------
+# Offset sweep
+# ---------------------------------------------------------------------------
+
+OFFSET_ROWS = [{"block": "transconductor", "offset_mv": offset, "chop": chop, "precise_phase_deg": 95.9 + share,
+                "share_deg": share}
+               for offset, chop, share in ((-2.5, 0, -0.4), (0.0, 0, 0.0), (2.5, 0, 0.45),
+                                           (-2.5, 1, 0.01), (0.0, 1, 0.0), (2.5, 1, -0.02))]
+
+
+def test_offset_cases_sweep_one_block_at_a_time():
+    parameters = {"gm_offset": 0.0, "comparator_offset": 0.5e-3, "noise_density": 1e-16}
+    cases = datasheet.offset_cases(parameters)
+    assert len(cases) == 2 * len(datasheet.OFFSET_STEPS)
+    assert cases[("transconductor", 2.5)]["gm_offset"] == pytest.approx(2.5e-3)
+    assert cases[("transconductor", 2.5)]["comparator_offset"] == pytest.approx(0.5e-3)
+    assert cases[("comparator", -2.0)]["comparator_offset"] == pytest.approx(-1.5e-3)
+    assert cases[("comparator", -2.0)]["gm_offset"] == 0.0
+    assert all(case["noise_density"] == 0.0 for case in cases.values())
+
+
+def test_offsets_round_trip(tmp_path):
+    path = tmp_path / "offsets.csv"
+    datasheet.write_offsets(path, "ss_hot", OFFSET_ROWS)
+    rows = datasheet.read_offsets(path)
+    assert [row["share_deg"] for row in rows] == pytest.approx([row["share_deg"] for row in OFFSET_ROWS])
+    assert [row["chop"] for row in rows] == [0, 0, 0, 1, 1, 1]
+
+
+def test_offsets_garbled_or_missing_fail(tmp_path):
+    path = tmp_path / "offsets.csv"
+    with pytest.raises(ModelError, match="not found"):
+        datasheet.read_offsets(path)
+    datasheet.write_offsets(path, "ss_hot", OFFSET_ROWS)
+    path.write_text(path.read_text().replace("0.45000", "x"))
+    with pytest.raises(ModelError, match="not a number"):
+        datasheet.read_offsets(path)
+
+
+def test_offset_plot_needs_every_curve(tmp_path):
+    with pytest.raises(ModelError, match="comparator"):
+        datasheet.plot_offsets(OFFSET_ROWS, tmp_path / "offsets.png")

@@ -106,9 +106,11 @@ a view or run a longer sweep outside CI.
 | `make leak` | integrator leak time constant |
 | `make offset` | comparator offset, 30 mismatch samples at tt |
 | `make model` | block simulations and the real-number model, precise and fast resolution |
-| `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner, with its phase, the temperature it stands for and the rms (MODE=fast for OSR 64) |
+| `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner, with its phase, the temperature it stands for and the rms (MODE=fast for OSR 64, CHOP=1 for the chopped conversion) |
+| `make chop-costs` | the model bench with the chopped readings for every DROP from 0 to 4, the toggle's cost in both modes and the fast-mode offset share, outside CI |
 | `make flow` | menta_decimator through the stock sky130_fd_sc_hd flow, violations and slack |
 | `make datasheet` | the model from -40 to 125 C (doc/model_sweep.csv) and the datasheet plots, outside CI |
+| `make datasheet-offsets` | the precise reading against each offset at ss_hot, chopped and unchopped (doc/model_offsets.csv), and the datasheet plots, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
 | `make test` | pytest, then signoff on every configuration |
 
