@@ -847,7 +847,8 @@ def bench():
     lines += [("comparator_offset_3sigma_mv", f"{COMPARATOR_OFFSET_3SIGMA * 1e3:g}"),
               ("gm_offset_3sigma_mv",         f"{GM_OFFSET_3SIGMA * 1e3:g}")]
 
-    # Chopped mode
+    # Chopped mode. Fast mode runs unchopped (doc/notes/93), and its chopped
+    # figures are printed for comparison.
     lines += [
         ("chopped_offset_share_deg",          f"{abs(share[True][1]):.5f}"),
         ("unchopped_offset_share_deg",        f"{abs(share[False][1]):.5f}"),

@@ -235,6 +235,40 @@ All phases are in degrees. The reading rises by 34.0 degrees over the range,
 
 ![Reading against temperature](img/transfer.png)
 
+### 6.1 Offsets and Chopping
+
+In precise mode the decimator chops the readout (chop_en high). It inverts the
+heater drive and the reference select every N/2 periods and leaves out the
+first 2 bits after each toggle (DROP = 2), so that the thermopile's DC part
+and the offsets of the transconductor and comparator enter the two halves of
+every window with opposite signs. Fast mode runs unchopped, because at
+N = 64 chopping raises the rms of a reading by more than it removes from the
+offsets (doc/notes/93).
+
+The table below gives the model bench's figures on the extracted core
+(`signoff sim signoff/menta.toml model --corner CORNER --samples 0`). The
+offset share is the largest distance of the four cases with both offsets at
+their 3-sigma limits from the zero-offset reading, taken without noise. The
+toggle cost is the chopped reading on the EMF that the bench ETF gives after
+each toggle, less the same with the EMF switched at once.
+
+| Figure | Limit | tt | ss_hot |
+|---|---|---|---|
+| Offset share, chopped precise | at most 0.1 deg | 0.006 deg | 0.017 deg |
+| Offset share, unchopped precise | | 0.142 deg | 0.497 deg |
+| Chopped precise error, model minus ideal loop | | +0.147 deg | +0.190 deg |
+| Chopped precise rms, 32 conversions | | 0.044 deg | 0.103 deg |
+| Toggle cost, precise | | -0.004 deg | +0.007 deg |
+| Toggle cost, fast (chopped for comparison) | | +0.030 deg | +0.116 deg |
+
+The plot sweeps one offset at a time at ss_hot, where the leak costs most,
+from `make datasheet-offsets` (doc/model_offsets.csv). Unchopped, the
+transconductor's offset moves the reading by about 0.16 degree per mV. Chopped, no
+point lies more than 0.015 degree from the zero-offset reading, which is the
+size of the count pattern that a loop without noise leaves (doc/notes/91).
+
+![Offset share against offset at ss_hot](img/offsets.png)
+
 ## 7 Resolution
 
 ngspice has no periodic noise analysis, so the resolution is an estimate.
