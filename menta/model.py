@@ -280,8 +280,8 @@ class Blocks:
     parameters: dict        # menta_loop names, SI
     printed:    list        # (name, text) for the bench output
     emf:        np.ndarray  # one strobe window
-    rise:       np.ndarray  # windows from a toggle to the inverted state on
-    fall:       np.ndarray  # windows from a toggle back on
+    rise:       np.ndarray = None  # windows from a toggle to the inverted state on
+    fall:       np.ndarray = None  # windows from a toggle back on
 
 
 def block_parameters(header, netlist, folder, celsius, jobs=2):
