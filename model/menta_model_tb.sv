@@ -5,7 +5,7 @@
 `timescale 1ns / 1ps
 
 module menta_model_tb #(
-    parameter int DROP = 2
+    parameter int DROP = 2          // bits left out after a toggle, doc/notes/92
 );
 
     logic        strobe, fast_strobe, ideal_strobe;
