@@ -252,14 +252,15 @@ their 3-sigma limits from the zero-offset reading, taken without noise. The
 toggle cost is the chopped reading on the EMF that the bench ETF gives after
 each toggle, less the same with the EMF switched at once.
 
-| Figure | Limit | tt | ss_hot |
-|---|---|---|---|
-| Offset share, chopped precise | at most 0.1 deg | 0.006 deg | 0.017 deg |
-| Offset share, unchopped precise | | 0.142 deg | 0.497 deg |
-| Chopped precise error, model minus ideal loop | | +0.147 deg | +0.190 deg |
-| Chopped precise rms, 32 conversions | | 0.044 deg | 0.103 deg |
-| Toggle cost, precise | | -0.004 deg | +0.007 deg |
-| Toggle cost, fast (chopped for comparison) | | +0.030 deg | +0.116 deg |
+| Figure | Limit | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Offset share, chopped precise | at most 0.1 deg | 0.006 deg | 0.005 deg | 0.017 deg | 0.013 deg |
+| Offset share, unchopped precise | | 0.142 deg | 0.337 deg | 0.497 deg | 0.391 deg |
+| Chopped precise error, model minus ideal loop | | +0.147 deg | +0.194 deg | +0.190 deg | +0.186 deg |
+| Chopped precise rms, 32 conversions | | 0.044 deg | 0.043 deg | 0.103 deg | 0.064 deg |
+| Toggle cost, precise | | -0.004 deg | +0.013 deg | +0.007 deg | +0.010 deg |
+| Chopped fast rms, for comparison | | 0.632 deg | 0.637 deg | 1.021 deg | 0.772 deg |
+| Toggle cost, fast, for comparison | | +0.030 deg | -0.038 deg | +0.116 deg | +0.085 deg |
 
 The plot sweeps one offset at a time at ss_hot, where the leak costs most,
 from `make datasheet-offsets` (doc/model_offsets.csv). Unchopped, the

@@ -11,7 +11,7 @@ Chopping removes the offsets' share of the reading in both modes, but at N = 64 
 | ss_hot | unchopped | -0.029 deg | 0.824 deg | 0.495 deg | 2.97 deg |
 | ss_hot | chopped | +0.269 deg | 1.024 deg | 0.028 deg | 3.10 deg |
 
-The unchopped rms is that of fast_resolution, over 32 conversions.
+The unchopped rms is that of fast_resolution, over 32 conversions. At ss_cold and ff_hot the plain model bench (without `--at costs=1`, 1024 chopped fast conversions) gives a chopped fast rms of 0.637 and 0.772 degree against 0.336 and 0.513 degree unchopped.
 
 ## 2 Cause
 
