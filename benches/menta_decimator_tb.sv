@@ -19,6 +19,7 @@ module menta_decimator_tb #(
     // timing. Stimulus moves only while strobe is high, away from the
     // falling edge that the decimator uses.
     menta_loop loop (
+        .enable  (1'b1),
         .chop    (1'b0),
         .strobe  (strobe),
         .bit_out (decision)

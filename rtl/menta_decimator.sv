@@ -10,7 +10,7 @@
 // chopped mode and N^2 unchopped.
 
 module menta_decimator #(
-    parameter int DROP = 1          // bits left out after a toggle, 0 to 4
+    parameter int DROP = 2          // bits left out after a toggle, 0 to 4
 ) (
     input  logic        strobe,
     input  logic        rst_n,

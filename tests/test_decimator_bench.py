@@ -184,7 +184,7 @@ def test_bench_passes_the_decimator(tmp_path):
     figures = run_copy(tmp_path)
     assert figures["failures"] == "0"
     assert figures["unknown_outputs"] == "0"
-    assert figures["drop_default"] == "1"
+    assert figures["drop_default"] == "2"          # K of doc/notes/92
 
 
 def test_bench_catches_a_narrow_count(tmp_path):
