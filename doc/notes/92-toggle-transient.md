@@ -43,4 +43,4 @@ The noise of a mean is about 0.008 degree (tt) and 0.018 degree (ss_hot) in prec
 
 DROP = 2, set in the model testbench (menta_model_tb.sv) and in model.DROP. In precise mode the transient costs at most 0.013 degree for every DROP, within the noise, so the toggle's own EMF is not what sets DROP there. DROP = 0 leaves the state term of note 91, about 0.03 degree in precise mode at ss_hot. DROP = 2 leaves out the toggle window and the first window after it, the two whose lag is measurably off, and it is the smallest DROP at which the fast toggle cost falls from about -0.6 degree to 0.1 degree or less at both corners. DROP = 3 and 4 scatter within the noise of the fast readings and raise the fast rms at ss_hot by 7%. The full scale becomes N(N - 4), 0.1% below N^2 in precise mode.
 
-The RTL default of rtl/menta_decimator.sv is still 1 and is not changed here.
+The default of DROP in rtl/menta_decimator.sv is 2 as well, so the readout's decimator and the model drop the same bits.
