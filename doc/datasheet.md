@@ -92,7 +92,7 @@ the falling edges of strobe that open the first and the second half of each
 conversion, so every window holds both states with equal weight. The bit
 read at a toggle edge is still the decision XOR the old chop, while the
 window it opens uses the new chop, so it is counted inverted. The first
-DROP bits after each toggle (the parameter DROP, 0 to 4, default 1) are left
+DROP bits after each toggle (the parameter DROP, 0 to 4, default 2) are left
 out of the sums, so F = N (N - 2 DROP).
 
 The first output after a restart covers only half of the triangular window,
