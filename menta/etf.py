@@ -196,7 +196,7 @@ def subcircuit():
         lines.append(f"*   {celsius:>8g}   {phase:>9.2f}   {ideal_phase(celsius):>14.2f}   {amplitude * 1e6:>20.1f}")
     lines += [
         "",
-        ".subckt menta_etf hp hn tp tn emf tetf=27",
+        ".subckt menta_etf hp hn tp tn emf tetf=27 emf_dc=0",
         ".param heat_capacity_scale = {pow((tetf + 273.15) / 300, %g)}" % EXPONENT,
         "",
         "* Heater",
@@ -204,8 +204,12 @@ def subcircuit():
         "bheat 0 t0 i = v(hp, hn) * v(hp, hn) / %g" % HEATER,
         "",
         "* Thermopile",
-        f"eemf emf 0 t{node} 0 {sensitivity:.6e}",
-        f"ethermopile tpi tn t{node} 0 {sensitivity:.6e}",
+        "* emf_dc (V) is a DC part of the sensor in series with the EMF, for",
+        "* offset runs. The probe emf and the pins carry it alike.",
+        f"eemf emf emfdc t{node} 0 {sensitivity:.6e}",
+        "vemfdc emfdc 0 {emf_dc}",
+        f"ethermopile tpi tpdc t{node} 0 {sensitivity:.6e}",
+        "vthermopiledc tpdc tn {emf_dc}",
         f"rthermopile tpi tp {THERMOPILE:g}",
         "",
         "* Shells, noiseless because they stand for heat and not for charge",

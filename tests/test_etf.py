@@ -146,3 +146,42 @@ def test_ladder_reaches_ambient_and_thermopile():
     hot_length = math.sqrt(DIFFUSIVITY * (398.15 / 300) ** -1.8 / (math.pi * FREQUENCY))
     outer = np.diff(points)[points[1:] > 2e-6]
     assert np.all(outer <= hot_length / 8)
+
+
+# ---------------------------------------------------------------------------
+# DC part in series with the EMF
+# ---------------------------------------------------------------------------
+
+DC_DECK = """\
+* menta_etf with a DC part
+.include {model}
+vdrive hp 0 pulse(0 1.8 0 2n 2n {width:.6e} {period:.6e})
+xplain   hp 0 tp0 tn0 emf0 menta_etf tetf=125
+xshifted hp 0 tp1 tn1 emf1 menta_etf tetf=125 emf_dc=-1.5m
+rtn0 tn0 0 1k
+rtn1 tn1 0 1k
+.control
+set num_threads=1
+set wr_singlescale
+tran 10n {stop:.6e} 0 20n
+wrdata {output} v(emf0) v(emf1) v(tp0,tn0) v(tp1,tn1)
+.endc
+.end
+"""
+
+
+def test_emf_dc_shifts_probe_and_pins_alike(tmp_path):
+    model = tmp_path / "menta_etf.spice"
+    assert etf.main([str(model)]) == 0
+    assert ".subckt menta_etf hp hn tp tn emf tetf=27 emf_dc=0" in model.read_text()
+    (tmp_path / "dc.sp").write_text(DC_DECK.format(model=model, width=PERIOD / 2 - 2e-9, period=PERIOD,
+                                                   stop=3 * PERIOD, output="dc.txt"))
+    result = subprocess.run(["ngspice", "-b", "dc.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    data = np.loadtxt(tmp_path / "dc.txt")
+    assert data.shape[1] == 5
+    plain, shifted, pins_plain, pins_shifted = data[:, 1:].T
+    assert np.ptp(plain) > 50e-6
+    assert np.max(np.abs(shifted - plain + 1.5e-3)) < 1e-9
+    assert np.max(np.abs(pins_shifted - pins_plain + 1.5e-3)) < 1e-9
+    assert np.max(np.abs(pins_plain - plain)) < 1e-9
