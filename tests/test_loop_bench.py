@@ -62,3 +62,47 @@ def test_bench_outside_signoff_fails(capsys, monkeypatch):
         monkeypatch.delenv(name, raising=False)
     assert loop_bench.main() == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("chop, dc, lines", [
+    (None, None, [".param chop = 0", ".param emf_dc_mv = 0.0"]),
+    ("1", None, [".param chop = 1", ".param emf_dc_mv = 0.0"]),
+    ("0", "2", [".param chop = 0", ".param emf_dc_mv = 2.0"]),
+    ("1", "-1.5", [".param chop = 1", ".param emf_dc_mv = -1.5"]),
+])
+def test_state_and_emf_dc_reach_the_deck(bench, capsys, monkeypatch, chop, dc, lines):
+    for name, value in (("SIGNOFF_CHOP", chop), ("SIGNOFF_EMF_DC_MV", dc)):
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+    folder = bench(PRINTED)
+    assert loop_bench.main() == 1
+    deck = (folder / "loop_run.sp").read_text().splitlines()
+    assert deck[-3:-1] == lines
+    assert "emf_dc={emf_dc_mv*1e-3}" in " ".join(deck)
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("SIGNOFF_CHOP", "2", "SIGNOFF_CHOP is '2'"),
+    ("SIGNOFF_CHOP", "1.0", "SIGNOFF_CHOP is '1.0'"),
+    ("SIGNOFF_EMF_DC_MV", "2mV", "expected a number of mV"),
+    ("SIGNOFF_EMF_DC_MV", "nan", "expected a finite number of mV"),
+])
+def test_bad_state_or_emf_dc_fails(bench, capsys, monkeypatch, name, value, message):
+    folder = bench(PRINTED)
+    monkeypatch.setenv(name, value)
+    assert loop_bench.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert message in captured.err
+    assert not (folder / "loop_run.sp").exists()
+
+
+def test_state_reaches_the_measurement(bench, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CHOP", "1")
+    folder = bench(PRINTED)
+    calls = []
+    monkeypatch.setattr(loop_bench.loop_post, "main", lambda argv: calls.append(argv) or 0)
+    assert loop_bench.main() == 0
+    assert calls == [[str(folder / "loop.dat"), "--log", str(folder / "loop_run.log"), "--chop", "1"]]
