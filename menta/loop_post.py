@@ -20,15 +20,15 @@ def figures(result):
         ("ideal_phase_deg",  f"{ideal.phase:.4f}"),
         ("error_deg",        f"{abs(result.signed_error):.4f}"),
         ("signed_error_deg", f"{result.signed_error:.4f}"),
-        ("step_mv",          f"{loop.step * 1e3:.4f}"),
-        ("start_steps",      f"{abs(result.start_volts) / loop.step:.4f}"),
+        ("step_mv",          f"{abs(loop.step) * 1e3:.4f}"),
+        ("start_steps",      f"{abs(result.start_volts / loop.step):.4f}"),
         ("cm_first_mv",      f"{result.common_first * 1e3:.4f}"),
         ("windows_lo",       f"{loop.windows_lo}"),
         ("windows_hi",       f"{loop.windows_hi}"),
     ]
 
 
-def model_figures(waves, result, folder):
+def model_figures(waves, result, folder, chop):
     """The model on the record's own EMF with block parameters at the corner."""
     header = model.environment("SIGNOFF_HEADER")
     netlist = model.environment("SIGNOFF_NETLIST")
@@ -36,9 +36,9 @@ def model_figures(waves, result, folder):
 
     folder.mkdir(parents=True, exist_ok=True)
     blocks = model.block_parameters(header, netlist, folder, celsius, jobs=1)
-    agreement = model.agreement(waves, blocks.parameters, folder)
+    agreement = model.agreement(waves, blocks.parameters, folder, chop=chop)
     gap = agreement.phase - result.loop.phase
-    step_gap = (result.loop.step / agreement.formula_step - 1) * 100
+    step_gap = (abs(result.loop.step) / abs(agreement.formula_step) - 1) * 100
     return [
         ("model_phase_deg",           f"{agreement.phase:.4f}"),
         ("model_gap_deg",             f"{abs(gap):.4f}"),
@@ -62,12 +62,19 @@ def analysis_seconds(log_path):
     return float(found[-1])
 
 
+def chop_state(text):
+    if text not in ("0", "1"):
+        raise MeasureError(f"chop is {text!r}, expected 0 or 1")
+    return int(text)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m menta.loop_post")
     parser.add_argument("path", nargs="?", help="loop.dat (default: $SIGNOFF_DIR/loop.dat)")
     parser.add_argument("--log", help="simulator log (default: run.log beside loop.dat)")
     parser.add_argument("--no-model", action="store_true",
                         help="leave out the real-number model and its block simulations")
+    parser.add_argument("--chop", help="input chop state, 0 or 1 (default: $SIGNOFF_CHOP, else 0)")
     arguments = parser.parse_args(argv)
 
     if arguments.path:
@@ -79,15 +86,28 @@ def main(argv=None):
         return 1
 
     try:
+        chop = chop_state(arguments.chop if arguments.chop is not None
+                          else os.environ.get("SIGNOFF_CHOP", "0"))
         waves = read_waves(path)
-        result = measure(waves)
+        result = measure(waves, chop)
         seconds = analysis_seconds(arguments.log or path.parent / "run.log")
-        extra = [] if arguments.no_model else model_figures(waves, result, path.parent / "model")
-    except (MeasureError, model.ModelError) as error:
+    except MeasureError as error:
         print(f"loop_post: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures(result) + [("cpu_s", f"{seconds:.1f}")] + extra:
+    # Record figures go out ahead of the model, which may still fail
+    for name, value in [("chop", f"{chop}")] + figures(result) + [("cpu_s", f"{seconds:.1f}")]:
+        print(f"{name} = {value}")
+    sys.stdout.flush()
+    if arguments.no_model:
+        return 0
+
+    try:
+        extra = model_figures(waves, result, path.parent / "model", chop)
+    except (MeasureError, model.ModelError) as error:
+        print(f"loop_post: error: {error}", file=sys.stderr)
+        return 1
+    for name, value in extra:
         print(f"{name} = {value}")
     return 0
 

@@ -31,6 +31,11 @@ REF_LO     = (135.0, 315.0)
 REF_HI     = (202.5, 382.5)
 FIRST_IDEAL_STROBE = 1    # the integrator reset is released at the second strobe
 
+# The heater driver's input rises with drive when straight (chop 0) and falls
+# with it when inverted (chop 1). Period j of the inverted state starts half a
+# period early, so the ideal loop's last window ends inside the record.
+HEATER_DEG = {0: 0.0, 1: -180.0}
+
 
 @dataclass
 class Waves:
@@ -282,13 +287,14 @@ class Integral:
 
 
 class References:
-    """Ideal strobes and reference windows timed from the drive edges."""
+    """Ideal strobes and reference windows timed from the heater input's rising
+    edges, which sit phase_deg into their periods of drive."""
 
-    def __init__(self, drive_edges, period):
-        index = numbered(drive_edges, period, 0.0)
+    def __init__(self, drive_edges, period, phase_deg=0.0):
+        index = numbered(drive_edges, period, phase_deg)
 
-        # The run stops on a drive edge, so the last period takes its length
-        # from the one before.
+        # The last period takes its length from the one before, because the
+        # run stops within it.
         lengths = np.append(np.diff(drive_edges), np.diff(drive_edges)[-1])
         self.origin = {int(j): (t, length) for j, t, length in zip(index, drive_edges, lengths)}
         self.first, self.last = int(index[0]), int(index[-1])
@@ -314,10 +320,19 @@ class References:
         return 2 * inside - integral.over(start, stop)
 
 
-def ideal_loop(waves, drive_edges, period):
+def heater_edges(waves, chop):
+    """Rising edges of the heater driver's input, (drive XOR chop), and the
+    drive phase in degrees at which they sit."""
+    if chop not in HEATER_DEG:
+        raise MeasureError(f"chop must be 0 or 1, not {chop!r}")
+    return edges(waves.time, waves.drive, waves.vdd, rising=(chop == 0)), HEATER_DEG[chop]
+
+
+def ideal_loop(waves, drive_edges, period, phase_deg=0.0):
     """Strobe voltages V_j (j = WARMUP..WARMUP + 128) and bits b_j of an ideal
-    loop on the record's EMF, in volt-seconds."""
-    references = References(drive_edges, period)
+    loop on the record's EMF, in volt-seconds, with its references timed from
+    drive_edges at phase_deg. Bit 0 steps up."""
+    references = References(drive_edges, period, phase_deg)
     last = WARMUP + STROBES - 1
     if references.first > FIRST_IDEAL_STROBE or references.last < last:
         raise MeasureError(f"drive edges cover periods {references.first} to {references.last}, "
@@ -341,16 +356,21 @@ def ideal_loop(waves, drive_edges, period):
 # Whole measurement
 # ---------------------------------------------------------------------------
 
-def measure(waves):
+def measure(waves, chop=0):
+    """Loop and ideal densities of a record taken in state chop (0 straight,
+    1 inverted). The ideal loop follows the heater input in both states."""
+    if chop not in HEATER_DEG:
+        raise MeasureError(f"chop must be 0 or 1, not {chop!r}")
     drive_edges = edges(waves.time, waves.drive, waves.vdd, rising=True)
     period = drive_period(drive_edges)
 
     sample, volts, bits = strobe_record(waves, period)
     check_plates(waves, sample[0], sample[-1] + BEFORE)
-    loop = density(volts, bits)
+    loop = density(volts, bits, chop)
 
     try:
-        ideal = density(*ideal_loop(waves, drive_edges, period))
+        heater, phase_deg = heater_edges(waves, chop)
+        ideal = density(*ideal_loop(waves, heater, period, phase_deg))
     except MeasureError as error:
         raise MeasureError(f"ideal loop: {error}") from None
 
@@ -358,5 +378,5 @@ def measure(waves):
     return Result(loop, ideal, float(volts[0]), float(common))
 
 
-def measure_file(path):
-    return measure(read_waves(path))
+def measure_file(path, chop=0):
+    return measure(read_waves(path), chop)

@@ -12,13 +12,15 @@ from menta import loop_post, measure, model
 from menta.measure import MeasureError
 
 
-def modulator(low, high, start, count=129):
-    """Strobe voltages and bits of a sigma-delta stepping +low on bit 0 and -high on bit 1."""
+def modulator(low, high, start, count=129, chop=0):
+    """Strobe voltages and bits of a sigma-delta stepping +low on bit 0 and -high on
+    bit 1, or -low on bit 0 and +high on bit 1 in the inverted state."""
+    sign = -1 if chop else 1
     volts = [start]
     bits = []
     for _ in range(count - 1):
-        bits.append(int(volts[-1] > 0))
-        volts.append(volts[-1] + (-high if bits[-1] else low))
+        bits.append(int(volts[-1] > 0) ^ chop)
+        volts.append(volts[-1] + sign * (-high if bits[-1] else low))
     return np.array(volts), np.array(bits)
 
 
@@ -52,13 +54,28 @@ def run_post(capsys, *arguments, with_model=False):
 
 @pytest.mark.parametrize("low, high", [(7e-3, 3e-3), (3e-3, 7e-3), (11e-3, 2.5e-3), (1.7e-3, 9e-3)])
 @pytest.mark.parametrize("seed", [1, 2, 3])
-def test_density_known_steps(low, high, seed):
+@pytest.mark.parametrize("chop", [0, 1])
+def test_density_known_steps(low, high, seed, chop):
     start = np.random.default_rng(seed).uniform(-high, low)
-    volts, bits = modulator(low, high, start)
-    result = measure.density(volts, bits)
+    volts, bits = modulator(low, high, start, chop=chop)
+    result = measure.density(volts, bits, chop)
     assert result.mu == pytest.approx(low / (low + high), abs=1e-9)
-    assert result.step == pytest.approx(low + high, rel=1e-9)
+    assert result.step == pytest.approx((-1) ** chop * (low + high), rel=1e-9)
     assert result.windows_lo + result.windows_hi == 128
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_density_wrong_state_fails(chop):
+    volts, bits = modulator(7e-3, 3e-3, 1e-3, chop=chop)
+    with pytest.raises(MeasureError, match=f"not paired with their steps in state chop {1 - chop}"):
+        measure.density(volts, bits, 1 - chop)
+
+
+@pytest.mark.parametrize("chop", [2, -1, "1", None])
+def test_density_bad_state_fails(chop):
+    volts, bits = modulator(7e-3, 3e-3, 1e-3)
+    with pytest.raises(MeasureError, match="chop must be 0 or 1"):
+        measure.density(volts, bits, chop)
 
 
 def test_density_128_strobes_fails():
@@ -68,11 +85,12 @@ def test_density_128_strobes_fails():
 
 
 @pytest.mark.parametrize("shift", [1, -1])
-def test_density_shifted_bits_fail(shift):
-    volts, bits = modulator(7e-3, 3e-3, 1e-3, count=130)
+@pytest.mark.parametrize("chop", [0, 1])
+def test_density_shifted_bits_fail(shift, chop):
+    volts, bits = modulator(7e-3, 3e-3, 1e-3, count=130, chop=chop)
     shifted = bits[1:] if shift > 0 else np.concatenate(([1 - bits[0]], bits[:-1]))
     with pytest.raises(MeasureError, match="not paired"):
-        measure.density(volts[:129], shifted[:128])
+        measure.density(volts[:129], shifted[:128], chop)
 
 
 @pytest.mark.parametrize("low, high, message", [
@@ -144,10 +162,62 @@ def test_ideal_loop_follows_phase():
     assert result.mu == pytest.approx(loop_record.ideal_density(97.0), abs=1e-4)
 
 
+@pytest.mark.parametrize("phase", [75.0, 97.0])
+def test_ideal_loop_inverted_follows_heater_input(phase):
+    waves = measure.Waves(*loop_record.record(phase, chop=1).T)
+    drive = measure.edges(waves.time, waves.drive, waves.vdd)
+    heater, phase_deg = measure.heater_edges(waves, 1)
+    assert phase_deg == -180.0
+    assert heater[0] == pytest.approx(0.5 * loop_record.PERIOD + loop_record.RAMP / 2, abs=1e-12)
+    volts, bits = measure.ideal_loop(waves, heater, measure.drive_period(drive), phase_deg)
+    result = measure.density(volts, bits)
+    assert result.step > 0
+    assert result.mu == pytest.approx(loop_record.ideal_density(phase), abs=1e-4)
+
+
 def test_integral_is_exact_for_linear_pieces():
     integral = measure.Integral(np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0, -2.0]))
     assert integral.over(0.5, 2.5) == pytest.approx(1.5, abs=1e-12)
     assert integral.over(0.0, 3.0) == pytest.approx(1.0)
+
+
+# ---------------------------------------------------------------------------
+# Whole measurement in both states
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("phase", [75.0, 97.0])
+@pytest.mark.parametrize("chop", [0, 1])
+def test_measure_known_answer(phase, chop):
+    result = measure.measure(measure.Waves(*loop_record.record(phase, chop=chop).T), chop)
+    assert result.loop.mu == pytest.approx(loop_record.ideal_density(phase), abs=1e-4)
+    assert result.ideal.mu == pytest.approx(loop_record.ideal_density(phase), abs=1e-4)
+    assert abs(result.signed_error) < 1e-3
+    assert result.loop.step == pytest.approx((-1) ** chop * 13.3e-3, rel=0.05)
+    assert result.ideal.step > 0
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_measure_dc_part_cancelled(chop):
+    result = measure.measure(measure.Waves(*loop_record.record(75.0, chop=chop, emf_dc=2e-3).T), chop)
+    assert result.ideal.mu == pytest.approx(loop_record.ideal_density(75.0), abs=1e-4)
+    assert abs(result.signed_error) < 1e-3
+
+
+@pytest.mark.parametrize("shift", [1, -1])
+@pytest.mark.parametrize("chop", [0, 1])
+def test_measure_shifted_bits_fail(shift, chop):
+    waves = measure.Waves(*loop_record.record(75.0, bit_shift=shift, chop=chop).T)
+    with pytest.raises(MeasureError, match="not paired"):
+        measure.measure(waves, chop)
+
+
+@pytest.mark.parametrize("chop", [0, 1])
+def test_measure_wrong_state_fails(chop):
+    waves = measure.Waves(*loop_record.record(75.0, chop=chop).T)
+    with pytest.raises(MeasureError, match="not paired"):
+        measure.measure(waves, 1 - chop)
+    with pytest.raises(MeasureError, match="chop must be 0 or 1"):
+        measure.measure(waves, 2)
 
 
 # ---------------------------------------------------------------------------
@@ -158,9 +228,10 @@ def test_post_on_ideal_record(capsys, loop_file):
     code, out, err = run_post(capsys, loop_file)
     assert code == 0, err
     values = dict(line.split(" = ") for line in out.splitlines())
-    assert list(values) == ["density", "phase_deg", "ideal_phase_deg", "error_deg", "signed_error_deg",
+    assert list(values) == ["chop", "density", "phase_deg", "ideal_phase_deg", "error_deg", "signed_error_deg",
                             "step_mv", "start_steps", "cm_first_mv", "windows_lo", "windows_hi",
                             "cpu_s"]
+    assert values["chop"] == "0"
     assert float(values["cpu_s"]) == pytest.approx(loop_record.ANALYSIS_SECONDS, abs=0.05)
     assert float(values["error_deg"]) < 0.01
     assert float(values["density"]) == pytest.approx(0.4509, abs=1 / 128)
@@ -174,7 +245,54 @@ def test_post_reads_signoff_dir(capsys, loop_file, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(loop_file.parent))
     code, out, _ = run_post(capsys)
     assert code == 0
-    assert out.startswith("density = ")
+    assert out.startswith("chop = 0\ndensity = ")
+
+
+@pytest.fixture
+def inverted_file(tmp_path):
+    path = tmp_path / "loop.dat"
+    loop_record.write(path, loop_record.record(75.0, chop=1))
+    return path
+
+
+def test_post_on_inverted_record(capsys, inverted_file):
+    code, out, err = run_post(capsys, inverted_file, "--chop", 1)
+    assert code == 0, err
+    values = dict(line.split(" = ") for line in out.splitlines())
+    assert values["chop"] == "1"
+    assert float(values["density"]) == pytest.approx(loop_record.ideal_density(75.0), abs=1e-4)
+    assert abs(float(values["signed_error_deg"])) < 0.01
+    assert float(values["step_mv"]) == pytest.approx(13.3, rel=0.05)
+    assert 0 <= float(values["start_steps"]) < 1
+
+
+@pytest.mark.parametrize("chop", ["0", "1"])
+def test_post_takes_state_from_signoff(capsys, tmp_path, monkeypatch, chop):
+    path = tmp_path / "loop.dat"
+    loop_record.write(path, loop_record.record(75.0, chop=int(chop)))
+    monkeypatch.setenv("SIGNOFF_CHOP", chop)
+    code, out, err = run_post(capsys, path)
+    assert code == 0, err
+    assert out.startswith(f"chop = {chop}\n")
+
+    monkeypatch.setenv("SIGNOFF_CHOP", str(1 - int(chop)))
+    code, out, err = run_post(capsys, path)
+    assert code == 1 and out == ""
+    assert "not paired" in err
+
+    code, out, err = run_post(capsys, path, "--chop", chop)
+    assert code == 0, err
+
+
+@pytest.mark.parametrize("chop", ["2", "-1", "on", ""])
+def test_post_bad_state_fails(capsys, loop_file, monkeypatch, chop):
+    code, out, err = run_post(capsys, loop_file, "--chop", chop)
+    assert code == 1 and out == ""
+    assert "expected 0 or 1" in err
+    monkeypatch.setenv("SIGNOFF_CHOP", chop)
+    code, out, err = run_post(capsys, loop_file)
+    assert code == 1 and out == ""
+    assert "expected 0 or 1" in err
 
 
 def test_post_shifted_bits_fail(capsys, tmp_path):
@@ -263,13 +381,16 @@ def test_post_garbled_file_fails(capsys, loop_file, damage, message):
 # Model figures of the post script
 # ---------------------------------------------------------------------------
 
-def fake_model(monkeypatch, phase, formula_step):
+def fake_model(monkeypatch, phase, formula_step, chop=0):
     def block_parameters(header, netlist, folder, celsius, jobs=2):
         assert (header, netlist, celsius) == ("corner.spice", "cells.spice", 125.0)
         return model.Blocks({"gm1": 3e-4}, [("gm1_us", "300.0000")], None)
 
-    def agreement(waves, parameters, folder, binary=None):
+    def agreement(waves, parameters, folder, binary=None, chop=0):
+        assert chop == expected
         return model.Agreement(phase, 11e-3, formula_step, 75.0, 80e-6, 75.0)
+
+    expected = chop
 
     monkeypatch.setattr(model, "block_parameters", block_parameters)
     monkeypatch.setattr(model, "agreement", agreement)
@@ -295,8 +416,25 @@ def test_post_model_gap_sign(capsys, loop_file, monkeypatch, offset):
     assert values["block_gm1_us"] == "300.0000"
 
 
+@pytest.mark.parametrize("offset", [0.4, -0.3])
+def test_post_model_in_inverted_state(capsys, inverted_file, monkeypatch, offset):
+    code, out, _ = run_post(capsys, inverted_file, "--chop", 1)
+    values = dict(line.split(" = ") for line in out.splitlines())
+    transistors, step = float(values["phase_deg"]), float(values["step_mv"]) * 1e-3
+
+    fake_model(monkeypatch, transistors + offset, -step / 1.08, chop=1)
+    code, out, err = run_post(capsys, inverted_file, "--chop", 1, with_model=True)
+    assert code == 0, err
+    values = dict(line.split(" = ") for line in out.splitlines())
+    assert float(values["signed_model_gap_deg"]) == pytest.approx(offset, abs=1e-3)
+    assert float(values["signed_step_formula_gap_pct"]) == pytest.approx(8.0, abs=0.01)
+
+
 def test_post_model_without_header_fails(capsys, loop_file, monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     code, out, err = run_post(capsys, loop_file, with_model=True)
-    assert code == 1 and out == ""
+    assert code == 1
+    printed = [line.split(" = ")[0] for line in out.splitlines()]
+    assert printed[:2] == ["chop", "density"] and "cpu_s" in printed
+    assert not [name for name in printed if name.startswith("model_")]
     assert "SIGNOFF_HEADER" in err

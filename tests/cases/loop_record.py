@@ -47,11 +47,13 @@ def grid(extra):
     return np.union1d(uniform, marks)
 
 
-def record(phase_deg=75.0, bit_shift=0):
-    """Columns of an ideal sigma-delta with a sinusoidal EMF lagging the drive.
+def record(phase_deg=75.0, bit_shift=0, chop=0, emf_dc=EMF_DC):
+    """Columns of an ideal sigma-delta with a sinusoidal EMF lagging the heater input.
 
     The integrator follows GAIN times the integral of EMF times the reference
-    selected at each strobe, and is held at zero until the second strobe.
+    selected at each strobe, and is held at zero until the second strobe. With
+    chop 1 the heater input is the inverted drive, so the EMF's AC part turns
+    over, and the select is the decision inverted.
     """
     periods = np.arange(PERIODS + 1)
     starts = periods * PERIOD
@@ -64,7 +66,7 @@ def record(phase_deg=75.0, bit_shift=0):
                                 strobe_rise + DECISION, lo[0], lo[1], hi[0], hi[1], strobes]))
 
     omega = 2 * math.pi / PERIOD
-    emf = EMF_DC + AMPLITUDE * np.sin(omega * (time - RAMP / 2) - math.radians(phase_deg))
+    emf = emf_dc + AMPLITUDE * np.sin(omega * (time - RAMP / 2) - math.radians(phase_deg + 180 * chop))
 
     # Integrator, window by window, the sign taken at segment midpoints
     middle = 0.5 * (time[1:] + time[:-1])
@@ -75,7 +77,7 @@ def record(phase_deg=75.0, bit_shift=0):
     for j in range(1, PERIODS):
         if strobes[j] > time[-1]:
             break
-        bits[j] = int(value > 0)
+        bits[j] = int(value > 0) ^ chop
         edges = hi if bits[j] else lo
         inside = (middle >= strobes[j]) & (middle < min(strobes[j + 1], time[-1]))
         high = np.zeros(np.count_nonzero(inside), dtype=bool)
