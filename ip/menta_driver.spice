@@ -8,16 +8,16 @@
 * Input chop
 * ---------------------------------------------------------------------------
 * chop moves only while in is low, in the low half of the drive.
-xchop       in     chop   vss    vss  vdd  vdd  chopped  sky130_fd_sc_hd__xor2_1
+xchop       in     chop   vss    vss  vdd  vdd  chopped  sky130_fd_sc_hd__xor2_1  $ smallest kit XOR, about 12 fF of NAND gate and wire to drive
 
 * ---------------------------------------------------------------------------
 * Enable gate
 * ---------------------------------------------------------------------------
 * gate1 is chopped NAND en, and three inversions follow, so heat = (in XOR chop) AND en.
-xgate_p_in  gate1  chopped     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ about 10 fF per input for the clock buffer
-xgate_p_en  gate1  en     vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ matches the in branch
-xgate_n_in  gate1  chopped     gstack vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, pull-down near the pull-up
-xgate_n_en  gstack en     vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, pull-down near the pull-up
+xgate_p_in  gate1  chopped vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ about 10 fF per input for the XOR
+xgate_p_en  gate1  en      vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.5  l=0.15  ad=0.725  as=0.725  pd=5.58   ps=5.58   $ matches the chopped branch
+xgate_n_in  gate1  chopped gstack vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, pull-down near the pull-up
+xgate_n_en  gstack en      vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ two in series, pull-down near the pull-up
 
 * ---------------------------------------------------------------------------
 * Second stage

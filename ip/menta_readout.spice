@@ -25,6 +25,7 @@ cw_intp  intp vss 20f
 cw_intn  intn vss 20f
 cw_ck    ck   vss 15f
 cw_ckb   ckb  vss 15f
+cw_q     q    vss 5f
 cw_bit   bit  vss 10f
 cw_vcmo  vcmo vss 30f
 cw_tp    tp   vss 10f

@@ -10,7 +10,7 @@
 * bit is the decision q, inverted while chop is high, and selects the
 * reference in both states. q and chop move only while both references are
 * high, where the mux2i output stays low and cannot glitch.
-xchop     q       chop    vss  vss  vdd  vdd  bit  sky130_fd_sc_hd__xor2_1
+xchop     q       chop    vss  vss  vdd  vdd  bit  sky130_fd_sc_hd__xor2_1  $ smallest kit XOR, bit settles long before the references move
 
 * The strong inverter loads ckb and drives ck fast, which keeps ck within
 * 0.2 ns of ckb at ss_cold.
