@@ -18,7 +18,7 @@ as T^0.9, about 0.23 degree per kelvin at 27 C.
                                                                ^           ^   rst    |
                                             [bias]--vb*, vcmi--+   ck/ckb  |   [cmfb]-+--> vcmfb to gm
                                                                            |          |
-                         ref_lo, ref_hi --> [refsel] <------- bit --- [comparator] <--+ strobe
+                         ref_lo, ref_hi --> [refsel] <--------- q --- [comparator] <--+ strobe
                                                                            |
                                                          bit --> [menta_decimator] --> count, valid
 ```
@@ -44,14 +44,14 @@ menta_readout only connects them.
 | Block | Ports | Function |
 |---|---|---|
 | menta_bias | vdd vss en vbp vbpc vbnc vbn vcmi vcmo | beta-multiplier on res_high_po with start-up, cascode biases, vcmi near 0.4 V, vcmo = vdd/2 |
-| menta_driver | vdd vss en in heat | tapered CMOS inverter chain for the 1.6 kohm heater |
+| menta_driver | vdd vss en chop in heat | kit XOR of in and chop, then a tapered CMOS inverter chain for the 1.6 kohm heater |
 | menta_gm | vdd vss inp inn outp outn vbp vbpc vbnc vbn vcmfb | folded cascode with a pfet_01v8_lvt pair and gain-boosted NMOS and PMOS cascodes, drawn |
 | menta_chopper | vdd vss inp inn outp outn ck ckb rst vcmo | four transmission gates of minimum devices, the reset switches to vcmo and their inverter, drawn |
 | menta_cint | p n | 20 pF cap_mim_m3_1 in two anti-parallel halves, drawn |
 | menta_cmfb | vdd vss outp outn vcmo vbn phi1 phi2 rst vcmfb | switched-capacitor common-mode feedback onto part of the folding sinks |
 | menta_comparator | vdd vss inp inn clk q qb | static preamplifier, StrongARM latch and SR latch |
-| menta_refsel | vdd vss ref_lo ref_hi bit ck ckb | kit standard cells, selects the chopper clock |
-| menta_readout | vdd vss en rst drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level |
+| menta_refsel | vdd vss ref_lo ref_hi q chop bit ck ckb | kit standard cells, bit = q XOR chop selects the chopper clock |
+| menta_readout | vdd vss en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level |
 | menta_decimator | strobe rst_n osr_sel bit_in count valid ready | sinc-squared decimator in SystemVerilog (rtl/) |
 
 ## 2 Pins
@@ -64,6 +64,7 @@ with phases in degrees of the drive period (drive rising at 0).
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the heater through the package |
 | en | input | enables bias and heater driver, active high |
 | rst | input | ties the integrator plates to vcmo and precharges the CMFB, active high, released at the second strobe |
+| chop | input | input chop, high inverts the heater drive and the decision together, changed only at the falling edge of strobe |
 | drive | input | 85 kHz heater clock, high from 0 to 180 degrees |
 | ref_lo | input | 45 degree reference, high from 135 to 315 degrees |
 | ref_hi | input | 112.5 degree reference, high from 202.5 to 22.5 degrees |
@@ -71,7 +72,7 @@ with phases in degrees of the drive period (drive rising at 0).
 | phi1, phi2 | input | CMFB clocks, phi2 high from 67.5 to 247.5 degrees, phi1 its complement with 20 ns gaps |
 | tp, tn | analog | thermopile, tn is held at vcmi |
 | heat | output | heater drive |
-| bit | output | modulator output, 1 selects ref_hi for the next period |
+| bit | output | modulator output, 1 selects ref_hi for the next period in both chop states |
 
 The decimator menta_decimator (rtl/menta_decimator.sv) has the ports below.
 
