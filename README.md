@@ -144,6 +144,22 @@ output and the drawing of the remaining blocks are planned and listed there
 too. The crossed corners are in doc/crossed_corners.md, and every crossing
 meets every row.
 
+The readout's input chop is on transistors (pin chop, a kit XOR ahead of
+the heater driver's taper and one on the reference select). The loop bench
+at ff_hot, with the drawn core extracted and the other blocks as schematics
+(`signoff sim signoff/menta.toml loop --corner ff_hot --samples 0 -j 2` on
+commit 8b39671), gives the signed errors below. The bench adds the DC part
+in series with the ETF's EMF.
+
+| EMF | Straight (chop 0) | Inverted (chop 1) | Mean of both |
+|---|---|---|---|
+| nominal | +0.154 deg | +0.181 deg | +0.167 deg |
+| 2 mV more DC | -0.099 deg | +0.363 deg | +0.132 deg |
+| shift | -0.253 deg | +0.182 deg | -0.035 deg |
+
+The mean of both states moves by -0.035 degree, inside the 0.05 of the goal
+chopped_dc_shift_deg, where the straight state alone moves by -0.253.
+
 CI took 2,373 s on eight cores in a fresh clone of commit d8b5f05 (2,245 s
 for signoff/menta.toml and 29 s for signoff/menta_core.toml, which `make
 test` prints), over the specification's aim of 30 minutes. Eleven
