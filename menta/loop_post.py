@@ -43,8 +43,8 @@ def model_figures(waves, result, folder, chop):
         ("model_phase_deg",           f"{agreement.phase:.4f}"),
         ("model_gap_deg",             f"{abs(gap):.4f}"),
         ("signed_model_gap_deg",      f"{gap:.4f}"),
-        ("model_step_mv",             f"{agreement.step * 1e3:.4f}"),
-        ("formula_step_mv",           f"{agreement.formula_step * 1e3:.4f}"),
+        ("model_step_mv",             f"{abs(agreement.step) * 1e3:.4f}"),
+        ("formula_step_mv",           f"{abs(agreement.formula_step) * 1e3:.4f}"),
         ("step_formula_gap_pct",      f"{abs(step_gap):.3f}"),
         ("signed_step_formula_gap_pct", f"{step_gap:.3f}"),
     ] + [(f"block_{name}", value) for name, value in blocks.printed]
