@@ -23,6 +23,11 @@ set inputs [list [get_ports bit_in] [get_ports osr_sel] [get_ports chop_en] [get
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
 set_input_delay [expr {0.2 * $period}] -clock strobe $inputs
 
+# A toggle of chop reaches bit_in through the readout's XOR at the same
+# falling edge that samples bit_in, which must still take the old value.
+# Hold is checked with bit_in moving right at that edge.
+set_input_delay -min 0.0 -clock strobe -clock_fall -add_delay [get_ports bit_in]
+
 # Outputs
 # The count is read one strobe period after the falling edge that sets it.
 # chop leaves by the same edge and must settle at the readout's gates while
