@@ -373,9 +373,12 @@ from their layouts with the other blocks as schematics.
 
 The plan's sections on system-level chopping, the temperature output and the
 drawn readout were reviewed before any design work on them. The fixes below
-are in the plan. None of these parts is built yet, so the last column names
-the row or run that is planned to cover each finding, and each stays listed
-in signoff/pending until it is built.
+are in the plan. System-level chopping is built, and C1 to C4, C7 and C8 name
+the rows and tests that cover them. The temperature output and the drawn
+readout are not built yet, so C5 and C6 name the row or run that is planned
+to cover them, and both parts stay listed in signoff/pending. Figures of the
+chopped mode come from the model bench and the loop bench at the corner
+named, with the drawn core extracted and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -396,7 +399,10 @@ in signoff/pending until it is built.
      - The limit covers the offset share only: the largest distance of the
        four 3-sigma offset cases from the chopped zero-offset reading. The
        model's temperature error is printed and plotted.
-     - Planned: an offset-share row of the model bench at every corner.
+     - Row chopped_offset_share (model bench, every corner, at most 0.1
+       degree): 0.005 to 0.017 degree, where the same distance unchopped is
+       0.14 to 0.50 degree. Fast mode runs unchopped, because at N = 64
+       chopping raises the rms by more than it removes (doc/notes/93).
    * - C2
      - Four more ff_hot runs, a fully extracted top after menta.toml and
        leaves that make every run 1.4 times longer put CI near 82 minutes.
@@ -405,7 +411,11 @@ in signoff/pending until it is built.
        answer moves to the top, the configurations run side by side,
        merged-finger netlists where needed, and one fully extracted run is
        timed first.
-     - CI time printed for each configuration by ``make test``, at most 60
+     - The chopped DC shift takes three more runs at ff_hot, with the loop
+       bench's own ff_hot run as the straight zero-DC case (rows
+       signed_error_ff_hot_inverted, signed_error_ff_hot_dc and
+       signed_error_ff_hot_inverted_dc, goal chopped_dc_shift_deg). CI time
+       is printed for each configuration by ``make test``, at most 60
        minutes on 8 cores.
    * - C3
      - The strobe edge that launches a new chop also samples bit, which is
@@ -414,15 +424,20 @@ in signoff/pending until it is built.
      - moderate
      - At a toggle edge the decimator counts bit XOR 1, and K counts from
        that edge.
-     - Planned: the decimator bench in chopped mode against a reference fed
-       the selects that the readout used.
+     - Row decimator_bench: every valid count in chopped and straight mode,
+       at both ratios and with DROP at 2, 0 and 4, against a direct
+       triangular sum of the selects that the readout used. A test case that
+       counts the toggle bit without inversion fails it at DROP = 0
+       (tests/cases/decimator/toggle_not_inverted.patch).
    * - C4
      - Dropping K bits after each toggle removes 2KN of weight from every
        window, so a count read as c / N^2 is low by 67.5 mu 2K / N (0.099
        degree at N = 4096 and K = 4).
      - moderate
      - Normalise by N(N - 2K).
-     - Planned: the bit-exact temperature bench with K.
+     - Row decimator_bench checks every full-scale chopped count against
+       N(N - 2 DROP). The bit-exact temperature bench is planned with the
+       temperature output.
    * - C5
      - One count at N = 64 is 0.0165 degree (0.07 to 0.08 K), so a 0.02 K
        law limit over both ratios can never pass.
@@ -450,4 +465,7 @@ in signoff/pending until it is built.
      - minor
      - The measurement is told the state and requires the opposite pairing
        there, keeping the shifted-bit guard.
-     - Planned: tests/test_measure.py on synthetic inverted-state records.
+     - tests/test_measure.py and tests/test_loop_bench.py on synthetic
+       records in both states, with bits shifted either way rejected in
+       both. Row model_agreement_inverted reads the model on the inverted
+       record at ff_hot: 0.012 degree.

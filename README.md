@@ -57,14 +57,51 @@ of the decimator that a change of osr_sel does not clear (decimator_bench).
 The drawn core's own configuration, signoff/menta_core.toml, signs off
 (SIGNOFF PASS). The design review's own rows (headroom of every block, the
 stability of each feedback loop, offsets, kickback, delays and the start of
-the measurement) are met at their corners, except leak_tau (section 5).
+the measurement) are met at their corners, except leak_tau (section 6).
 
 ![Reading against temperature](doc/img/transfer.png)
 
 The plot shows the model's reading in precise mode from -40 to 125 C against
 the bench ETF's phase (datasheet section 6).
 
-## 2 Set-up
+## 2 Pins
+
+The IP is the transistor-level readout menta_readout (ip/menta_readout.spice)
+and the decimator menta_decimator (rtl/menta_decimator.sv). The readout's bit
+goes to the decimator's bit_in and the decimator's chop to the readout's
+chop, both on the strobe clock. The readout's pins are listed below, with
+phases in degrees of the drive period.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, shared with the heater through the package |
+| en | input | enables bias and heater driver, active high |
+| rst | input | ties the integrator to vcmo, released at the second strobe |
+| chop | input | input chop, high inverts the heater drive and the decision together, changed only at the falling edge of strobe |
+| drive | input | 85 kHz heater clock, high from 0 to 180 degrees |
+| ref_lo, ref_hi | input | 45 and 112.5 degree references, high from 135 and from 202.5 degrees for half a period |
+| strobe | input | comparator clock, high from 258.75 to 303.75 degrees |
+| phi1, phi2 | input | CMFB clocks |
+| tp, tn | analog | thermopile |
+| heat | output | heater drive |
+| bit | output | reference select, 1 selects ref_hi, with the same density in both chop states |
+
+The decimator's ports are listed below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| strobe | input | 1 | clock, falling edge |
+| rst_n | input | 1 | asynchronous reset, active low |
+| osr_sel | input | 1 | N = 64 (0) or 4096 (1) |
+| chop_en | input | 1 | chopping on, high in precise mode and low in fast mode |
+| bit_in | input | 1 | the readout's bit |
+| count | output | 25 | count c, phi = 45 + 67.5 c / F with F = N^2, or N (N - 4) with chop_en high |
+| valid, ready | output | 1 | count valid, and a pulse after every output |
+| chop | output | 1 | input chop for the readout, toggled every N/2 periods while chop_en is high |
+
+Datasheet section 2 gives the timing of each pin and port.
+
+## 3 Set-up
 
 MENTA needs the sky130A PDK under `PDK_ROOT`, ngspice 45, Magic, netgen,
 KLayout, Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
@@ -88,7 +125,7 @@ The Python packages named by the specification (numpy, scipy, gdstk and
 pytest) are all served by the package registry and are installed into
 build/venv from requirements.txt, with matplotlib for the plots.
 
-## 3 Make Targets
+## 4 Make Targets
 
 The targets below run one bench at one corner (CORNER=tt by default), build
 a view or run a longer sweep outside CI.
@@ -114,7 +151,7 @@ a view or run a longer sweep outside CI.
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
 | `make test` | pytest, then signoff on every configuration |
 
-## 4 Repository
+## 5 Repository
 
 | Folder | Contents |
 |---|---|
@@ -129,7 +166,7 @@ a view or run a longer sweep outside CI.
 | tests/ | pytest, cases written by the project and planted faults |
 | doc/ | datasheet, design review, crossed corners and design notes |
 
-## 5 Open Items
+## 6 Open Items
 
 Rows not met yet are listed in signoff/pending with their reasons, and CI
 prints that list. The integrator leak (leak_tau) is 3.98 to 4.65 ms against

@@ -14,13 +14,15 @@ as T^0.9, about 0.23 degree per kelvin at 27 C.
             vdd_ext --2 ohm--1 nH--+-------------------- vdd (readout and driver)
                                    |
  drive -->[driver]--heat--> ETF heater (bench model)
-                          ETF thermopile (5 kohm) --tp/tn--> [gm]==> [chopper]==> [cint]
-                                                               ^           ^   rst    |
-                                            [bias]--vb*, vcmi--+   ck/ckb  |   [cmfb]-+--> vcmfb to gm
-                                                                           |          |
-                         ref_lo, ref_hi --> [refsel] <--------- q --- [comparator] <--+ strobe
-                                                                           |
-                                                         bit --> [menta_decimator] --> count, valid
+             ^            ETF thermopile (5 kohm) --tp/tn--> [gm]==> [chopper]==> [cint]
+             |                                                 ^           ^   rst    |
+             |                              [bias]--vb*, vcmi--+   ck/ckb  |   [cmfb]-+--> vcmfb to gm
+             |                                                             |          |
+             |           ref_lo, ref_hi --> [refsel] <--------- q --- [comparator] <--+ strobe
+             |                                 ^    |
+             +------------------------- chop --+    bit
+             |                                      v
+             +-------------------------------- [menta_decimator] --> count, valid
 ```
 
 A folded-cascode transconductor with a large pfet_01v8_lvt input pair and
@@ -37,6 +39,12 @@ so the loop settles where the bit density mu gives
 
 The transconductor's offset and flicker noise are chopped, because the
 chopper sits directly ahead of the capacitor.
+
+In precise mode the decimator also chops the whole readout (section 6.1).
+Its output chop inverts the heater drive and the comparator's decision
+together, every N/2 periods, so that the thermopile's DC part and the
+offsets of the transconductor and the comparator change sign against the
+signal while the bit, which is the reference select, keeps its density.
 
 Each block is one hand-written SPICE subcircuit in ip/, listed below.
 menta_readout only connects them.
@@ -95,6 +103,12 @@ read at a toggle edge is still the decision XOR the old chop, while the
 window it opens uses the new chop, so it is counted inverted. The first
 DROP bits after each toggle (the parameter DROP, 0 to 4, default 2) are left
 out of the sums, so F = N (N - 2 DROP).
+
+The readout's chop pin is driven from the decimator's chop output. chop_en
+should be high in precise mode and low in fast mode (section 6.1). At a
+toggle edge bit_in must still carry the old chop when it is sampled, so the
+flow of section 9 checks hold with bit_in changing right at the falling edge
+of strobe, and the readout's XOR adds its own delay on top.
 
 The first output after a restart covers only half of the triangular window,
 so valid stays low on it. A conversion therefore takes 2N strobe periods
