@@ -151,7 +151,7 @@ shortest bench that shows it.
        preamplifier (L1 below).
      - Row comparator_offset_3sigma and the inserted-offset runs of
        doc/notes/35, under L1.
-   * - S2
+   * - -0.100
      - A plain folded cascode may not reach Rout,diff x C = 10 ms.
      - serious
      - The case held. The NMOS cascodes are gain-boosted, and each boost
@@ -468,4 +468,4 @@ named, with the drawn core extracted and the other blocks as schematics.
      - tests/test_measure.py and tests/test_loop_bench.py on synthetic
        records in both states, with bits shifted either way rejected in
        both. Row model_agreement_inverted reads the model on the inverted
-       record at ff_hot: 0.012 degree.
+       record at ff_hot: 0.003 degree.

@@ -18,7 +18,7 @@ cells.
 ## 1 Results
 
 The specification's binding rows are listed below as run by `signoff run
-signoff/menta.toml` in CI on a fresh clone of commit d8b5f05, at the four
+signoff/menta.toml` in CI on a fresh clone of commit 50e3dce, at the four
 corners tt, ss_cold, ss_hot and ff_hot. The transistor figures come from
 ngspice with the drawn transconductor, chopper and integrating capacitor
 extracted and the other blocks as schematics. The model figures come from the
@@ -28,24 +28,24 @@ conditions.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| loop_error_typical | at most 1.2 deg | 0.20 deg | tt | transistors |
-| loop_error | at most 2.0 deg | 0.27 deg | ss_cold | transistors |
-| loop_error_mismatch | at most 2.0 deg | 0.18 deg | tt, sample 2 of 3 | transistors |
+| loop_error_typical | at most 1.2 deg | 0.19 deg | tt | transistors |
+| loop_error | at most 2.0 deg | 0.25 deg | ss_cold | transistors |
+| loop_error_mismatch | at most 2.0 deg | 0.24 deg | tt, sample 1 of 3 | transistors |
 | precise_error | at most 1.5 deg | 0.21 deg | ss_cold | model |
 | precise_resolution | at most 0.2 deg | 0.123 deg | ss_hot | model |
-| fast_resolution (stretch) | at most 1.5 deg | 0.83 deg | ss_hot | model |
-| model_agreement | at most 0.6 deg | 0.042 deg | ss_cold | model and transistors |
+| fast_resolution (stretch) | at most 1.5 deg | 0.82 deg | ss_hot | model |
+| model_agreement | at most 0.6 deg | 0.029 deg | ss_hot | model and transistors |
 | gm_noise | at most 15 nV/rtHz | 13.9 nV/rtHz (.noise estimate) | ss_hot | transistors |
 | gm_psrr | at least 75 dB | 86.9 dB | ff_hot, sample 3 of 10 | transistors |
 | readout_power | at most 0.4 mW | 0.285 mW | tt | transistors |
 | cmfb_stability | at least 60 deg | 77.4 deg | ss_cold | transistors |
 | bias_startup | at most 20 us | 0.45 us | ss_cold | transistors |
-| decimator_bench, decimator_reset | 0 | 0 failures in 27 valid counts, 0 unknown outputs in 16,832 samples | | RTL in Icarus |
+| decimator_bench, decimator_reset | 0 | 0 failures in 129 valid counts, 0 unknown outputs in 33,658 samples | | RTL in Icarus |
 | flow_violations | 0 | 0 | | stock sky130_fd_sc_hd flow |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 1.00 ns, 0.19 ns | | stock flow, 5% derate |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 1.05 ns, 0.19 ns | | stock flow, 5% derate |
 
-The signed loop error is +0.20, +0.27, +0.16 and +0.14 degree at tt,
-ss_cold, ss_hot and ff_hot, a spread of 0.13 degree, inside the stretch goal
+The signed loop error is +0.19, +0.25, +0.17 and +0.14 degree at tt,
+ss_cold, ss_hot and ff_hot, a spread of 0.11 degree, inside the stretch goal
 of 0.2. The readout takes 0.285 mW at tt and at most 0.531 mW, at ff_hot.
 The start-up figure is the worse of two cases, the enable rising with the
 supply and the enable raised by a logic pin after it. The four planted
@@ -58,6 +58,26 @@ The drawn core's own configuration, signoff/menta_core.toml, signs off
 (SIGNOFF PASS). The design review's own rows (headroom of every block, the
 stability of each feedback loop, offsets, kickback, delays and the start of
 the measurement) are met at their corners, except leak_tau (section 6).
+
+In precise mode the decimator chops the readout (datasheet section 6.1).
+The model bench puts the offset share of a chopped precise reading, the
+largest distance of the four cases with both offsets at 3 sigma from the
+zero-offset reading, at 0.005 to 0.017 degree over the corners (row
+chopped_offset_share, at most 0.1), where the same distance unchopped is 0.14
+to 0.50 degree. Fast mode runs unchopped, because at N = 64 chopping raises
+the rms by more than it removes. On transistors, the loop bench at ff_hot
+gives the signed errors below in both states, with and without 2 mV more DC
+in the EMF, from the same CI run.
+
+| EMF | Straight (chop 0) | Inverted (chop 1) | Mean of both |
+|---|---|---|---|
+| nominal | +0.144 deg | +0.195 deg | +0.169 deg |
+| 2 mV more DC | -0.100 deg | +0.398 deg | +0.149 deg |
+| shift | -0.243 deg | +0.203 deg | -0.020 deg |
+
+The mean of both states moves by -0.020 degree, inside the 0.05 of the goal
+chopped_dc_shift_deg, where the straight state alone moves by -0.243. The model
+reads the inverted record within 0.003 degree (row model_agreement_inverted).
 
 ![Reading against temperature](doc/img/transfer.png)
 
@@ -138,7 +158,7 @@ a view or run a longer sweep outside CI.
 | `make gds` | the three drawn cells in build/gds/ |
 | `make core-gds` | the drawn cells, then DRC, LVS and extraction in signoff/menta_core.toml |
 | `make views` | doc/img/ views of the drawn cells |
-| `make loop` | whole-circuit loop bench with its error, power, step and model agreement |
+| `make loop` | whole-circuit loop bench with its error, power, step and model agreement (at CORNER=ff_hot also the inverted state and both states with 2 mV more DC, four runs at once) |
 | `make known-answer` | loop on a 75 degree sinusoid |
 | `make leak` | integrator leak time constant |
 | `make offset` | comparator offset, 30 mismatch samples at tt |
@@ -174,37 +194,25 @@ prints that list. The integrator leak (leak_tau) is 3.98 to 4.65 ms against
 extracted, bounds the time constant at T C / (2 x 13.6 fF), about 8.65 ms for
 20 pF, because the chopper swaps it at every reference edge, so 10 ms cannot
 be reached at 20 pF. Minimum chopper gates raised it from 3.31 to 3.91 ms
-(doc/notes/85), and the row stays listed with that bound. The loop with
-1 mV more DC in the EMF moved the reading by -0.08 degree at ss_hot and
--0.13 degree at ff_hot, where the design review allows 0.1 (scratch runs of
-the extracted core of commit d91fb65, before the minimum chopper gates and
-the PMOS gain boost's final sizing). System-level chopping, the temperature
-output and the drawing of the remaining blocks are planned and listed there
-too. The crossed corners are in doc/crossed_corners.md, and every crossing
-meets every row.
+(doc/notes/85), and the row stays listed with that bound. The leak also turns
+a DC part of the EMF into a phase error. In the straight state 2 mV more DC
+moves the reading by -0.243 degree at ff_hot, more than the 0.1 degree
+per mV that the design review allows, and chopping brings that to
+-0.020 degree for the mean of both states (section 1). Fast mode runs
+unchopped, so the case stays listed for it. The temperature output and the
+drawing of the remaining blocks are planned and listed there too. The crossed
+corners are in doc/crossed_corners.md. Every crossing met every row there,
+on the design before the input chop's XOR gates, and they were not rerun.
 
-The readout's input chop is on transistors (pin chop, a kit XOR ahead of
-the heater driver's taper and one on the reference select). The loop bench
-at ff_hot, with the drawn core extracted and the other blocks as schematics
-(`signoff sim signoff/menta.toml loop --corner ff_hot --samples 0 -j 2` on
-commit 8b39671), gives the signed errors below. The bench adds the DC part
-in series with the ETF's EMF.
-
-| EMF | Straight (chop 0) | Inverted (chop 1) | Mean of both |
-|---|---|---|---|
-| nominal | +0.154 deg | +0.181 deg | +0.167 deg |
-| 2 mV more DC | -0.099 deg | +0.363 deg | +0.132 deg |
-| shift | -0.253 deg | +0.182 deg | -0.035 deg |
-
-The mean of both states moves by -0.035 degree, inside the 0.05 of the goal
-chopped_dc_shift_deg, where the straight state alone moves by -0.253.
-
-CI took 2,373 s on eight cores in a fresh clone of commit d8b5f05 (2,245 s
-for signoff/menta.toml and 29 s for signoff/menta_core.toml, which `make
-test` prints), over the specification's aim of 30 minutes. Eleven
-whole-circuit runs of the extracted core (four corners, three mismatch
-samples at tt, three at ss_hot and the known answer) each take 804 to
-1,052 s of CPU with the cores shared, so they fill the eight cores twice.
-Looser tolerances and a shorter warm-up are kept, and trap integration, a
-looser chgtol, KLU and a longer maximum time step were tried and dropped
-(doc/notes/01).
+CI took 4,229 s on eight cores in a fresh clone of commit 50e3dce (4,017 s
+for signoff/menta.toml and 32 s for signoff/menta_core.toml, which `make
+test` prints), over the 60 minutes that CI is allowed and the specification's
+aim of 30 minutes. Fourteen whole-circuit runs of the extracted core (four
+corners, three mismatch samples at tt, three at ss_hot, the known answer and
+three chop cases at ff_hot) fill the eight cores twice. The first seven ran
+beside two other simulations of the same deck for their first 28 minutes and
+took 1,800 to 1,870 s of CPU each, the second seven 1,226 to 1,272 s, where
+the same runs took 804 to 1,052 s before the 0.1 ns steps at each decision
+(doc/notes/83). Looser tolerances and a shorter warm-up are kept, and trap
+integration, a looser chgtol, KLU and a longer maximum time step were tried
+and dropped (doc/notes/01).

@@ -133,7 +133,7 @@ section 4 are the ends of these ranges.
 ## 4 Electrical Characteristics
 
 The figures below come from `signoff run signoff/menta.toml` in CI on a
-fresh clone of commit d8b5f05, at the four corners tt (1.80 V, 27 C),
+fresh clone of commit 50e3dce, at the four corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 In the source column, "extracted" means a transistor bench in ngspice with
 the drawn transconductor, chopper and integrating capacitor extracted and the
@@ -146,17 +146,22 @@ noise analysis.
 
 | Parameter | Conditions | Limit | Worst | Where | Source, bench |
 |---|---|---|---|---|---|
-| Readout error | 128 drive periods, typical | at most 1.2 deg | 0.20 deg | tt | extracted, loop |
-| Readout error | 128 drive periods, every corner | at most 2.0 deg | 0.27 deg | ss_cold | extracted, loop |
-| Readout error with mismatch | 3 fixed-seed samples | at most 2.0 deg | 0.18 deg | tt | extracted, loop |
-| Readout error with mismatch | 3 fixed-seed samples | at most 1.0 deg | 0.22 deg | ss_hot | extracted, loop |
+| Readout error | 128 drive periods, typical | at most 1.2 deg | 0.19 deg | tt | extracted, loop |
+| Readout error | 128 drive periods, every corner | at most 2.0 deg | 0.25 deg | ss_cold | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 2.0 deg | 0.24 deg | tt | extracted, loop |
+| Readout error with mismatch | 3 fixed-seed samples | at most 1.0 deg | 0.30 deg | ss_hot | extracted, loop |
 | Precise-mode error | OSR 4096, model minus ideal loop | at most 1.5 deg | 0.21 deg | ss_cold | model |
 | Precise-mode error with offsets | comparator +-2 mV, transconductor +-2.5 mV | at most 1.5 deg | 0.62 deg | ss_hot | model |
 | Precise-mode resolution | OSR 4096, rms of 32 conversions | at most 0.2 deg | 0.123 deg | ss_hot | model |
 | Fast-mode resolution (stretch) | OSR 64, rms of 32 conversions | at most 1.5 deg | 0.83 deg | ss_hot | model |
-| Model against transistors | corrected 128-period phase | at most 0.6 deg | 0.042 deg | ss_cold | model and extracted, loop |
+| Model against transistors | corrected 128-period phase | at most 0.6 deg | 0.029 deg | ss_hot | model and extracted, loop |
+| Model against transistors, inverted state | chop 1, corrected 128-period phase | at most 0.6 deg | 0.003 deg | ff_hot | model and extracted, loop |
+| Chopped offset share | precise mode chopped, both offsets at 3 sigma, distance from the zero-offset reading | at most 0.1 deg | 0.017 deg | ss_hot | model |
+| Unchopped offset share | the same without chopping, printed | | 0.497 deg | ss_hot | model |
+| Chopped DC shift | mean of both chop states, 2 mV more DC in the EMF | within 0.05 deg | -0.020 deg | ff_hot | extracted, loop |
+| Straight DC shift | straight state alone, 2 mV more DC in the EMF, printed | | -0.243 deg | ff_hot | extracted, loop |
 | Measured step against formula | (2/pi) Gm A (sin(phi - 45) + sin(112.5 - phi)) T / C | within 10% | 5.3% | ff_hot | extracted, loop |
-| Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.13 deg | all four | extracted, loop |
+| Error spread (stretch) | signed error over the corners | at most 0.2 deg | 0.11 deg | all four | extracted, loop |
 | Readout power | heater excluded | at most 0.4 mW | 0.285 mW | tt | extracted, loop |
 | Readout power | heater excluded, every corner | | 0.531 mW | ff_hot | extracted, loop |
 | Transconductor input noise | 85 kHz | at most 15 nV/rtHz | 13.9 nV/rtHz | ss_hot | extracted, gm_noise |
@@ -175,16 +180,17 @@ noise analysis.
 | Transconductor offset | 3 sigma of 30 samples | within 2.5 mV | 1.78 mV | tt | extracted, gm_offset |
 | Comparator offset | 3 sigma of 30 samples | within 2 mV | 1.81 mV | tt | schematic, comparator_offset |
 | Comparator kickback | decision-dependent, differential | at most 0.15 fC | 0.0002 fC | ss_cold | extracted, kickback |
+| Comparator hold | decisions whose q changes at the falling strobe edge, input ramped 20 to 40 mV past the threshold, 16 cases | 0 | 0 | every corner | schematic, comparator_hold |
 | Chopper charge injection | differential, per period | at most 0.15 fC | 0.0002 fC | ff_hot | extracted, chopper_charge |
 | Reference delay | ref_lo and ref_hi pin to chopper gate | at most 3 ns | 0.50 ns | ss_cold | extracted, refsel |
 | Start of the measurement | integrator within one step of threshold | at most 1 step | 0.33 | ss_hot | extracted, loop |
 | Start of the measurement | output common mode from vcmo | within 10 mV | -5.1 mV | ss_cold | extracted, loop |
 | Integrator leak | decay of a differential step, clocked | at least 10 ms | 3.98 ms, missed | ff_hot | extracted, leak |
-| Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4532 | tt | extracted, known_answer |
-| Decimator bench | valid counts against a direct sum, full scale at both ratios | 0 failures | 0 in 27 valid counts | | RTL, decimator |
-| Decimator reset | outputs X or Z after reset | 0 | 0 in 16,832 samples | | RTL, decimator |
+| Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4531 | tt | extracted, known_answer |
+| Decimator bench | valid counts against a direct sum of the selects, chopped and straight, full scale at both ratios, DROP 2, 0 and 4 | 0 failures | 0 in 129 valid counts | | RTL, decimator |
+| Decimator reset | outputs X or Z after reset, chop included | 0 | 0 in 33,658 samples | | RTL, decimator |
 | Decimator layout | routing and antenna violations | 0 | 0 | | flow |
-| Decimator slack | slow and fast Liberty, 5% derate | at least 0 ns | 1.00 ns, 0.19 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
+| Decimator slack | slow and fast Liberty, 5% derate | at least 0 ns | 1.05 ns, 0.19 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
 
 One row is missed and stays open in signoff/pending. The integrator leaks
 with a time constant of 3.98 to 4.65 ms, because the chopper swaps the
@@ -357,17 +363,18 @@ The decimator is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
 5% early and late derate. strobe is timed at 100 ns, over a hundred times
 faster than the readout's 85 kHz. Inputs are timed from the rising edge of
 strobe to the falling edge that samples them, as the comparator drives
-bit_in. The results below come from `make flow` on commit 55df09f. The CI
-run of section 4 ran the same RTL and flow files and gave the same
-violations and slack.
+bit_in. Hold at bit_in is also checked with bit_in changing right at the
+falling edge, as a toggle of chop makes it through the readout, and the flow
+adds hold buffers on that path. The results below come from the flow bench
+of the CI run of section 4.
 
 | Figure | Value |
 |---|---|
-| cells after synthesis | 977, of which 141 flip-flops |
-| design area | 11,575 um2 at 53% utilisation, on a die of 152.6 x 152.6 um |
+| cells after synthesis | 999, of which 143 flip-flops |
+| design area | 11,805 um2 at 52% utilisation |
 | routing DRC and antenna violations | 0 |
-| worst slack, ss_100C_1v60 | +1.00 ns (hold), setup +13.2 ns |
-| worst slack, ff_n40C_1v95 | +0.19 ns (hold), setup +25.0 ns |
+| worst slack, ss_100C_1v60 | +1.05 ns (hold), setup +9.17 ns |
+| worst slack, ff_n40C_1v95 | +0.19 ns (hold), setup +23.98 ns |
 
 The slack is read with one Liberty corner loaded at a time, from the final
 database and the flow's own parasitics (flow/corner_sta.tcl). The flow
