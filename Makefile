@@ -14,7 +14,7 @@ CHOP    ?= 0
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup etf sizing gds core-gds views loop known-answer leak offset \
+.PHONY: all setup etf law sizing gds core-gds views loop known-answer leak offset \
         model conv chop-costs datasheet datasheet-offsets crossed flow test pytest signoff clean
 
 all: setup etf loop
@@ -36,6 +36,10 @@ etf: build/etf/menta_etf.spice
 
 build/etf/menta_etf.spice: menta/etf.py | setup
 	$(PY) -m menta.etf $@
+
+# Temperature law package, committed
+law: setup
+	$(PY) -m menta.law rtl/menta_law_pkg.sv
 
 sizing: setup
 	$(PY) -m menta.sizing tables
