@@ -39,6 +39,13 @@ FIT_SAMPLES   = 4001            # per segment
 LAWSON_STEPS  = 40
 SEARCH_STRIDE = 16              # x step while searching; the chosen table is checked at every x
 
+# menta_temperature shares one multiplier that takes two bits a strobe
+# period, so each order costs time and not area. Tables are ranked by their
+# coefficient bits, among those that convert within 40 periods; that leaves
+# margin within the 64 periods between counts at N = 64.
+MULTIPLIER_BITS = 2
+PERIOD_BUDGET   = 40
+
 # The inverse law is sampled 1 K beyond each end, so that the ends of the
 # range are interpolated and never extrapolated. A step of 0.1 K reproduces
 # brentq inversion within 1e-8 K.
@@ -305,6 +312,29 @@ def candidates():
     return tuple(rows)
 
 
+def accepted(row):
+    """Within the budget at every x, with codes that never fall as x rises."""
+    return row.passes and accepted_at(row.order, row.segment_bits)
+
+
+@functools.lru_cache(maxsize=None)
+def accepted_at(order, segment_bits):
+    row = candidate(order, segment_bits)
+    table = table_of(row)
+    return law_error(table) <= BUDGET and monotonic(table)
+
+
+def conversion_periods(order, segment_bits):
+    """Strobe periods of the multiplies: the normalisation and one per order."""
+    normalise = -(-(RECIPROCAL_BITS + 1) // MULTIPLIER_BITS)
+    horner_step = -(-(X_BITS - segment_bits) // MULTIPLIER_BITS)
+    return normalise + order * horner_step
+
+
+def rom_bits(row):
+    return row.segments * (row.order + 1) * row.coefficient_width
+
+
 def table_of(row):
     x_low, x_high = x_range()
     x, _ = every_x()
@@ -338,16 +368,16 @@ def monotonic(table):
 
 @functools.lru_cache(maxsize=None)
 def build_table():
-    """Cheapest table within the budget: lowest order, then fewest segments, then smallest F."""
-    passing = sorted((row for row in candidates() if row.passes),
-                     key=lambda row: (row.order, row.segments, row.fraction_bits))
+    """Cheapest table within the budget: fewest coefficient bits among those quick enough."""
     # The search grid skips x, so a table is taken only once every x meets the
     # budget. Adjacent segments may disagree at their edge, so the codes are
     # checked for monotonicity as well.
+    passing = sorted((row for row in candidates()
+                      if row.passes and conversion_periods(row.order, row.segment_bits) <= PERIOD_BUDGET),
+                     key=lambda row: (rom_bits(row), row.order, row.fraction_bits))
     for row in passing:
-        table = table_of(row)
-        if law_error(table) <= BUDGET and monotonic(table):
-            return table
+        if accepted(row):
+            return table_of(row)
     raise LawError(f"no table of order {ORDERS[-1]} or less with {1 << SEGMENT_BITS[-1]} segments "
                    f"or fewer meets {BUDGET} K")
 
@@ -426,21 +456,34 @@ def write_package(table, path):
 # Command line
 # ---------------------------------------------------------------------------
 
+def periods(row):
+    return conversion_periods(row.order, row.segment_bits)
+
+
 def costs_text():
     chosen = build_table()
-    lines = [f"{'order':>5} {'segments':>8} {'F':>3} {'worst K':>9} {'coefficient bits':>16}"]
+    lines = [f"{'order':>5} {'segments':>8} {'periods':>7} {'F':>3} {'worst K':>9} {'width':>5} {'ROM bits':>8}"]
     for row in candidates():
         if row.passes and (row.order, row.segment_bits, row.fraction_bits) == \
                 (chosen.order, chosen.segment_bits, chosen.fraction_bits):
-            lines.append(f"{row.order:>5} {row.segments:>8} {row.fraction_bits:>3} "
-                         f"{law_error(chosen):>9.5f} {chosen.coefficient_width:>16}  chosen, every x")
+            lines.append(f"{row.order:>5} {row.segments:>8} {periods(row):>7} {row.fraction_bits:>3} "
+                         f"{law_error(chosen):>9.5f} {chosen.coefficient_width:>5} {rom_bits(row):>8}"
+                         f"  chosen, every x")
+        elif row.passes and periods(row) > PERIOD_BUDGET:
+            lines.append(f"{row.order:>5} {row.segments:>8} {periods(row):>7} {row.fraction_bits:>3} "
+                         f"{row.error:>9.5f} {row.coefficient_width:>5} {rom_bits(row):>8}"
+                         f"  over {PERIOD_BUDGET} periods")
+        elif row.passes and not accepted(row):
+            lines.append(f"{row.order:>5} {row.segments:>8} {periods(row):>7} {row.fraction_bits:>3} "
+                         f"{row.error:>9.5f} {row.coefficient_width:>5} {rom_bits(row):>8}"
+                         f"  codes fall as x rises, or over budget at some x")
         elif row.passes:
-            lines.append(f"{row.order:>5} {row.segments:>8} {row.fraction_bits:>3} {row.error:>9.5f} "
-                         f"{row.coefficient_width:>16}")
+            lines.append(f"{row.order:>5} {row.segments:>8} {periods(row):>7} {row.fraction_bits:>3} "
+                         f"{row.error:>9.5f} {row.coefficient_width:>5} {rom_bits(row):>8}")
         else:
             reason = "fit alone" if row.error > BUDGET else f"every F up to {FRACTION_BITS[-1]}"
-            lines.append(f"{row.order:>5} {row.segments:>8} {'-':>3} {row.error:>9.5f} {'-':>16}"
-                         f"  {reason} over {BUDGET} K")
+            lines.append(f"{row.order:>5} {row.segments:>8} {periods(row):>7} {'-':>3} {row.error:>9.5f} "
+                         f"{'-':>5} {'-':>8}  {reason} over {BUDGET} K")
     return "\n".join(lines)
 
 
