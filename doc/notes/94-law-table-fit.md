@@ -22,4 +22,4 @@ Each segment is fitted by Lawson's reweighted least squares (40 steps), which ap
 
 ## 4 Order of the table
 
-menta_temperature shares one multiplier, so a higher order costs strobe periods and not area, and the generator ranks the tables that convert within 40 periods by their coefficient bits. The quadratic table of 11 segments (594 bits) and the cubic one of 4 segments (288 bits, 44 periods) are smaller than the straight line's 1,764 bits. The quadratic table was rejected because its codes fall as the density rises, which the generator checks at every density code. The law is concave in the density, so each quadratic coefficient is negative, and the floored Horner product can step back by one unit, which crosses a rounding edge of the output at some codes. A straight line with a positive slope cannot step back within a segment, and its segment edges are checked. The cubic table is over the 40 periods. The straight line of 42 segments is therefore the table in use (20 periods of multiplies).
+menta_temperature shares one multiplier, so a higher order costs strobe periods and not area, and the generator ranks the tables that convert within 40 periods by their coefficient bits. The quadratic table of 11 segments (594 bits) and the cubic one of 4 segments (288 bits, 44 periods) are smaller than the straight line's 1,764 bits. The quadratic table was rejected because its codes fall as the density rises, which the generator checks at every density code: the code drops by one at 60 of the 10.7 million codes. The law is convex in the density at the cold end and concave at the hot end, so the quadratic coefficient is negative in the upper seven of the 11 segments. There the floored Horner product can step back by one unit as the density rises, and at some codes that crosses a rounding edge of the output. A straight line with a positive slope cannot step back within a segment, and its segment edges are checked. The cubic table is over the 40 periods. The straight line of 42 segments is therefore the table in use (20 periods of multiplies).
