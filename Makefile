@@ -70,9 +70,11 @@ views: gds
 # Benches at one corner
 # ---------------------------------------------------------------------------
 loop: etf gds
+	@echo "loop: whole readout on transistors at $(CORNER), 144 strobe periods, about 20 minutes of one core per run"
 	$(SIGNOFF) sim signoff/menta.toml loop --corner $(CORNER) --samples 0
 
 known-answer: etf gds
+	@echo "known-answer: whole readout on transistors at $(CORNER), 75 degree sinusoid, about 20 minutes of one core"
 	$(SIGNOFF) sim signoff/menta.toml known_answer --corner $(CORNER) --samples 0
 
 leak: setup gds
@@ -82,6 +84,7 @@ offset: setup gds
 	$(SIGNOFF) sim signoff/menta.toml comparator_offset --corner tt --samples 30
 
 model: etf gds
+	@echo "model: block benches and the real-number model at $(CORNER), about 5 minutes"
 	$(SIGNOFF) sim signoff/menta.toml model --corner $(CORNER) --samples 0
 
 # ---------------------------------------------------------------------------
@@ -122,7 +125,9 @@ flow: setup
 # ---------------------------------------------------------------------------
 # Checks
 # ---------------------------------------------------------------------------
-test: pytest signoff
+# pytest and signoff side by side, so that pytest adds no time to CI
+test: setup etf gds
+	@$(MAKE) --no-print-directory -j2 pytest signoff
 
 pytest: setup etf
 	$(PY) -m pytest -q tests
