@@ -11,6 +11,7 @@ CORNER  ?= tt
 MODE    ?= precise
 TEMP    ?= 27
 CHOP    ?= 0
+TRIM    ?= 0
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -84,9 +85,10 @@ model: etf gds
 # Conversion by the model at one temperature
 # ---------------------------------------------------------------------------
 # Block parameters come from the corner nearest TEMP, the ETF from TEMP.
-# CHOP=1 reads the chopped conversion.
+# CHOP=1 reads the chopped conversion, and TRIM adds 1/64 K steps (-512 to 511)
+# to the temperature.
 conv: etf gds
-	$(PY) -m menta.model conv --mode $(MODE) --temp $(TEMP) --chop $(CHOP)
+	$(PY) -m menta.conv --mode $(MODE) --temp $(TEMP) --chop $(CHOP) --trim $(TRIM)
 
 # Chopped readings for every DROP, with the EMF after a toggle and switched at once
 chop-costs: etf gds

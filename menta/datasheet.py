@@ -15,10 +15,10 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from menta import etf, model
-from menta.model import ModelError
+from menta import blocks, etf, model, reading
+from menta.reading import ModelError
 
-ROOT         = model.ROOT
+ROOT         = blocks.ROOT
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
 COLUMNS      = ("temp_c", "corner", "etf_phase_deg", "ideal_phase_deg", "precise_phase_deg",
                 "fast_phase_deg", "precise_rms_deg", "fast_rms_deg", "vn_total_nv",
@@ -111,7 +111,7 @@ def offset_sweep(out, jobs):
     if not folders:
         raise ModelError(f"the model bench left no nominal.params under {out}")
     folder = folders[-1].parent
-    parameters = model.read_parameters(folder / "nominal.params")
+    parameters = blocks.read_parameters(folder / "nominal.params")
     binary = model.compile_model(out)
     jobs_list = {}
     for (block, offset), case in offset_cases(parameters).items():

@@ -7,10 +7,10 @@ import os
 import sys
 from pathlib import Path
 
-from menta import loop_post, model
-from menta.model import ModelError
+from menta import blocks, loop_post
+from menta.reading import ModelError
 
-DECK    = model.BENCHES / "loop.sp"
+DECK    = blocks.BENCHES / "loop.sp"
 FIGURES = ("power_mw", "heater_mw")
 
 
@@ -27,14 +27,14 @@ def emf_dc(text):
 
 def main(argv=None):
     try:
-        folder = Path(model.environment("SIGNOFF_DIR"))
-        header = model.environment("SIGNOFF_HEADER")
-        netlist = model.environment("SIGNOFF_NETLIST")
+        folder = Path(blocks.environment("SIGNOFF_DIR"))
+        header = blocks.environment("SIGNOFF_HEADER")
+        netlist = blocks.environment("SIGNOFF_NETLIST")
         chop = os.environ.get("SIGNOFF_CHOP", "0")
         if chop not in ("0", "1"):
             raise ModelError(f"SIGNOFF_CHOP is {chop!r}, expected 0 or 1")
         emf_dc_mv = emf_dc(os.environ.get("SIGNOFF_EMF_DC_MV", "0"))
-        values = model.run_deck("loop_run", DECK, folder, header, netlist, FIGURES,
+        values = blocks.run_deck("loop_run", DECK, folder, header, netlist, FIGURES,
                                 extra=[f".param chop = {chop}", f".param emf_dc_mv = {emf_dc_mv!r}"])
     except ModelError as error:
         print(f"loop_bench: error: {error}", file=sys.stderr)

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from menta import model
+from menta import blocks, model
 from menta.measure import MeasureError, measure, read_waves
 
 
@@ -30,13 +30,13 @@ def figures(result):
 
 def model_figures(waves, result, folder, chop):
     """The model on the record's own EMF with block parameters at the corner."""
-    header = model.environment("SIGNOFF_HEADER")
-    netlist = model.environment("SIGNOFF_NETLIST")
-    celsius = float(model.environment("SIGNOFF_TEMP"))
+    header = blocks.environment("SIGNOFF_HEADER")
+    netlist = blocks.environment("SIGNOFF_NETLIST")
+    celsius = float(blocks.environment("SIGNOFF_TEMP"))
 
     folder.mkdir(parents=True, exist_ok=True)
-    blocks = model.block_parameters(header, netlist, folder, celsius, jobs=1)
-    agreement = model.agreement(waves, blocks.parameters, folder, chop=chop)
+    found = blocks.block_parameters(header, netlist, folder, celsius, jobs=1)
+    agreement = model.agreement(waves, found.parameters, folder, chop=chop)
     gap = agreement.phase - result.loop.phase
     step_gap = (abs(result.loop.step) / abs(agreement.formula_step) - 1) * 100
     return [
@@ -47,7 +47,7 @@ def model_figures(waves, result, folder, chop):
         ("formula_step_mv",           f"{abs(agreement.formula_step) * 1e3:.4f}"),
         ("step_formula_gap_pct",      f"{abs(step_gap):.3f}"),
         ("signed_step_formula_gap_pct", f"{step_gap:.3f}"),
-    ] + [(f"block_{name}", value) for name, value in blocks.printed]
+    ] + [(f"block_{name}", value) for name, value in found.printed]
 
 
 def analysis_seconds(log_path):

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from cases import loop_record
-from menta import loop_post, measure, model
+from menta import blocks, loop_post, measure, model
 from menta.measure import MeasureError
 
 
@@ -384,7 +384,7 @@ def test_post_garbled_file_fails(capsys, loop_file, damage, message):
 def fake_model(monkeypatch, phase, formula_step, chop=0):
     def block_parameters(header, netlist, folder, celsius, jobs=2):
         assert (header, netlist, celsius) == ("corner.spice", "cells.spice", 125.0)
-        return model.Blocks({"gm1": 3e-4}, [("gm1_us", "300.0000")], None)
+        return blocks.Blocks({"gm1": 3e-4}, [("gm1_us", "300.0000")], None)
 
     def agreement(waves, parameters, folder, binary=None, chop=0):
         assert chop == expected
@@ -392,7 +392,7 @@ def fake_model(monkeypatch, phase, formula_step, chop=0):
 
     expected = chop
 
-    monkeypatch.setattr(model, "block_parameters", block_parameters)
+    monkeypatch.setattr(blocks, "block_parameters", block_parameters)
     monkeypatch.setattr(model, "agreement", agreement)
     for name, value in (("SIGNOFF_HEADER", "corner.spice"), ("SIGNOFF_NETLIST", "cells.spice"),
                         ("SIGNOFF_TEMP", "125")):

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# test_model.py      loop model, its files and figures
+# test_model.py      loop model, its runs and the model bench
 # ---------------------------------------------------------------------------
 
 import math
@@ -9,34 +9,12 @@ import numpy as np
 import pytest
 
 from cases import loop_record
-from menta import measure, model
+from cases.model_inputs import CINT, GM, fake_signoff, ideal_parameters, sinusoid
+from menta import blocks, measure, model
 from menta.model import ModelError
+from menta.reading import HARMONICS
 
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="Icarus is not installed")
-
-GM   = 0.4e-3
-CINT = 20e-12
-
-
-def ideal_parameters(**changes):
-    """Block parameters that make the model an ideal loop."""
-    parameters = {
-        "gm1": GM, "gm3": GM, "gm5": GM, "lag1": 0.0, "lag3": 0.0, "lag5": 0.0,
-        "rout": 1e30, "cint": CINT, "cr": 0.0, "cnode": 0.0, "comparator_offset": 0.0,
-        "kick_zero": 0.0, "kick_one": 0.0, "inject": 0.0, "noise_density": 0.0, "gm_offset": 0.0,
-    }
-    parameters.update(changes)
-    return parameters
-
-
-def sinusoid(phase_deg, amplitude=80e-6, dc=0.0):
-    """One window row of A sin(theta - phase) + dc."""
-    row = np.zeros(2 + 2 * model.HARMONICS)
-    row[0] = dc
-    row[2] = -amplitude * math.sin(math.radians(phase_deg))
-    row[3] = amplitude * math.cos(math.radians(phase_deg))
-    return row
-
 
 def sine_law(phase_deg):
     return 45 + 67.5 * loop_record.ideal_density(phase_deg)
@@ -50,7 +28,7 @@ def binary(tmp_path_factory):
 
 
 def convert(binary, folder, parameters, row, conversions=2, seed=1):
-    model.write_emf(folder / "test.emf", row)
+    blocks.write_emf(folder / "test.emf", row)
     return model.simulate(binary, folder, "test", parameters, folder / "test.emf", seed=seed,
                           wanted=conversions)
 
@@ -89,11 +67,11 @@ def test_leak_with_gm_offset_moves_phase(binary, tmp_path, offset, sign):
 
 def switched(row):
     """EMF file sections of a heater that turns over at once at each toggle."""
-    return {"rise": [model.inverted(row)], "fall": [row]}
+    return {"rise": [blocks.inverted(row)], "fall": [row]}
 
 
 def convert_chopped(binary, folder, parameters, row, conversions=2):
-    model.write_emf(folder / "chopped.emf", row, **switched(row))
+    blocks.write_emf(folder / "chopped.emf", row, **switched(row))
     return model.simulate(binary, folder, "chopped", parameters, folder / "chopped.emf",
                           wanted=conversions, chop=True)
 
@@ -123,7 +101,7 @@ def test_chop_toggles_every_half_conversion(binary, tmp_path):
     # A heater that never turns over reads the mirror of the sine law, so
     # the toggles must fall where the decimator turns its count over.
     row = sinusoid(75.0)
-    model.write_emf(tmp_path / "stuck.emf", row, rise=[row], fall=[row])
+    blocks.write_emf(tmp_path / "stuck.emf", row, rise=[row], fall=[row])
     stuck = model.simulate(binary, tmp_path, "stuck", ideal_parameters(), tmp_path / "stuck.emf",
                            wanted=2, chop=True)
     assert abs(stuck.precise - sine_law(75.0)) > 5.0
@@ -139,8 +117,8 @@ def test_comparator_offset_without_leak_changes_nothing(binary, tmp_path):
 def test_noise_per_period(binary, tmp_path):
     density = 2e-16
     parameters = ideal_parameters(noise_density=density)
-    model.write_parameters(tmp_path / "noise.params", parameters)
-    model.write_emf(tmp_path / "noise.emf", sinusoid(75.0))
+    blocks.write_parameters(tmp_path / "noise.params", parameters)
+    blocks.write_emf(tmp_path / "noise.emf", sinusoid(75.0))
     model.run_model(binary, tmp_path / "noise.params", tmp_path / "noise.emf", seed=7,
                     periods=3000, trace=tmp_path / "noise.trace")
     trace = model.read_trace(tmp_path / "noise.trace", 3000)
@@ -168,7 +146,7 @@ def test_seed_repeats_and_differs(binary, tmp_path):
 
 @needs_icarus
 def test_missing_parameter_file_fails(binary, tmp_path):
-    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    blocks.write_emf(tmp_path / "test.emf", sinusoid(75.0))
     with pytest.raises(ModelError, match="cannot open"):
         model.run_model(binary, tmp_path / "absent.params", tmp_path / "test.emf", conversions=1)
 
@@ -176,7 +154,7 @@ def test_missing_parameter_file_fails(binary, tmp_path):
 @needs_icarus
 @pytest.mark.parametrize("text", ["gm1 4e-4 extra\n", "gm1 four\n", "unknown 1\n", "gm1 4e-4\n"])
 def test_garbled_parameter_file_fails(binary, tmp_path, text):
-    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    blocks.write_emf(tmp_path / "test.emf", sinusoid(75.0))
     (tmp_path / "bad.params").write_text(text)
     with pytest.raises(ModelError, match="FATAL"):
         model.run_model(binary, tmp_path / "bad.params", tmp_path / "test.emf", conversions=1)
@@ -186,7 +164,7 @@ def test_garbled_parameter_file_fails(binary, tmp_path, text):
 @pytest.mark.parametrize("text", ["", "emf 2 1\n0 0 1 1\n", "emf 1 1\n0 0 1\n", "emf 1 1\n0 0 1 x\n",
                                   "emf 1 1\n0 0 1 1 1\n", "wave 1 1\n0 0 1 1\n"])
 def test_garbled_emf_file_fails(binary, tmp_path, text):
-    model.write_parameters(tmp_path / "test.params", ideal_parameters())
+    blocks.write_parameters(tmp_path / "test.params", ideal_parameters())
     (tmp_path / "bad.emf").write_text(text)
     with pytest.raises(ModelError, match="FATAL"):
         model.run_model(binary, tmp_path / "test.params", tmp_path / "bad.emf", conversions=1)
@@ -197,7 +175,7 @@ def test_garbled_emf_file_fails(binary, tmp_path, text):
                                   "rise 2\n0 0 1 1\nfall 1\n0 0 1 1\n",
                                   "rise 1\n0 0 1 1\nfall 1\n0 0 1 1\nfall 1\n0 0 1 1\n"])
 def test_garbled_toggle_sections_fail(binary, tmp_path, tail):
-    model.write_parameters(tmp_path / "test.params", ideal_parameters())
+    blocks.write_parameters(tmp_path / "test.params", ideal_parameters())
     (tmp_path / "bad.emf").write_text("emf 1 1\n0 0 1 1\n" + tail)
     with pytest.raises(ModelError, match="FATAL"):
         model.run_model(binary, tmp_path / "test.params", tmp_path / "bad.emf", conversions=1)
@@ -205,128 +183,10 @@ def test_garbled_toggle_sections_fail(binary, tmp_path, tail):
 
 @needs_icarus
 def test_chop_without_toggle_sections_fails(binary, tmp_path):
-    model.write_parameters(tmp_path / "test.params", ideal_parameters())
-    model.write_emf(tmp_path / "test.emf", sinusoid(75.0))
+    blocks.write_parameters(tmp_path / "test.params", ideal_parameters())
+    blocks.write_emf(tmp_path / "test.emf", sinusoid(75.0))
     with pytest.raises(ModelError, match="no rise and fall"):
         model.run_model(binary, tmp_path / "test.params", tmp_path / "test.emf", conversions=1, chop=True)
-
-
-def test_write_emf_needs_both_sections(tmp_path):
-    with pytest.raises(ModelError, match="both"):
-        model.write_emf(tmp_path / "test.emf", sinusoid(75.0), rise=[sinusoid(255.0)])
-
-
-def test_inverted_row_turns_ac_over_only():
-    row = sinusoid(75.0, dc=1e-3)
-    row[1] = 2e-6
-    flipped = model.inverted(row)
-    assert flipped[:2] == pytest.approx(row[:2])
-    assert flipped[2:] == pytest.approx(-row[2:])
-    assert model.emf_fundamental(flipped)[1] == pytest.approx(75.0 - 180.0)
-
-
-def test_parameters_round_trip(tmp_path):
-    parameters = ideal_parameters(lag1=0.25, inject=-1e-18)
-    model.write_parameters(tmp_path / "p.params", parameters)
-    assert model.read_parameters(tmp_path / "p.params") == pytest.approx(parameters)
-
-
-@pytest.mark.parametrize("text, message", [("gm1 x\n", "not a number"), ("gm1\n", "not a 'name value'"),
-                                           ("gm1 1e-4\n", "lack")])
-def test_read_parameters_garbled_fails(tmp_path, text, message):
-    (tmp_path / "p.params").write_text(text)
-    with pytest.raises(ModelError, match=message):
-        model.read_parameters(tmp_path / "p.params")
-
-
-def test_negative_rout_fails(tmp_path):
-    with pytest.raises(ModelError, match="rout"):
-        model.write_parameters(tmp_path / "p.params", ideal_parameters(rout=-1.0))
-
-
-# ---------------------------------------------------------------------------
-# EMF coefficients
-# ---------------------------------------------------------------------------
-
-def test_window_coefficients_known_wave():
-    period = model.PERIOD
-    edge = 3 * period
-    start = edge + model.STROBE_DEG / 360 * period
-    time = np.linspace(0, 6 * period, 30001)
-    theta = 2 * math.pi * (time - edge) / period
-    centre = 2 * math.pi * (start + period / 2 - edge) / period
-    wave = (0.2e-3 + 1e-6 * (theta - centre) / (2 * math.pi) + 80e-6 * np.sin(theta - math.radians(75))
-            + 9e-6 * np.cos(3 * theta) - 4e-6 * np.sin(5 * theta))
-    row = model.window_coefficients(time, wave, start, period, edge)
-    assert row[0] == pytest.approx(0.2e-3, rel=1e-4)
-    assert row[1] == pytest.approx(1e-6, rel=1e-3)
-    amplitude, lag = model.emf_fundamental(row)
-    assert amplitude == pytest.approx(80e-6, rel=1e-5)
-    assert lag == pytest.approx(75.0, abs=1e-3)
-    assert row[2 + 2 * 2] == pytest.approx(9e-6, rel=1e-4)
-    assert row[2 + 2 * 4 + 1] == pytest.approx(-4e-6, rel=1e-4)
-
-
-def test_window_outside_record_fails():
-    time = np.linspace(0, model.PERIOD, 100)
-    with pytest.raises(ModelError, match="does not cover"):
-        model.window_coefficients(time, np.zeros_like(time), 0.5 * model.PERIOD, model.PERIOD, 0.0)
-
-
-def test_etf_record_garbled_fails(tmp_path):
-    path = tmp_path / "etf.dat"
-    path.write_text("time v(drive) v(emf) v(vdd) v(chop)\n0 0 0 1.8 0\n1e-9 0 x 1.8 0\n")
-    with pytest.raises(ModelError, match="not a number"):
-        model.read_etf_record(path)
-    with pytest.raises(ModelError, match="not found"):
-        model.read_etf_record(tmp_path / "absent.dat")
-
-
-def test_etf_record_without_chop_fails(tmp_path):
-    path = tmp_path / "etf.dat"
-    path.write_text("time v(drive) v(emf) v(vdd)\n0 0 0 1.8\n1e-9 0 0 1.8\n")
-    with pytest.raises(ModelError, match="five columns"):
-        model.read_etf_record(path)
-
-
-def toggled_record(rise_deg=303.75, rise_period=20, held=10, lag=75.0, periods=42):
-    """ETF record whose sinusoidal EMF turns over while chop is high."""
-    period = loop_record.PERIOD
-    starts = np.arange(periods + 1) * period
-    rise = (rise_period + rise_deg / 360) * period
-    marks = np.concatenate([starts, starts + period / 2, [rise, rise + held * period]])
-    time = np.union1d(np.arange(periods * 400 + 1) * period / 400,
-                      np.concatenate([marks, marks + loop_record.RAMP]))
-    drive = loop_record.VDD * loop_record.pulse(time, starts, starts + period / 2)
-    chop = loop_record.VDD * loop_record.pulse(time, [rise], [rise + held * period])
-    sign = np.where(chop > loop_record.VDD / 2, -1.0, 1.0)
-    emf = 2e-4 + 80e-6 * sign * np.sin(2 * math.pi * time / period - math.radians(lag))
-    return time, drive, emf, np.full_like(time, loop_record.VDD), chop
-
-
-def test_toggle_windows_follow_chop():
-    rise, fall = model.toggle_windows(*toggled_record())
-    assert len(rise) == len(fall) == 10
-    for table, lag in ((rise, 75.0 - 180.0), (fall, 75.0)):
-        for row in table[1:]:
-            assert model.emf_fundamental(row)[1] == pytest.approx(lag, abs=0.03)
-            assert row[0] == pytest.approx(2e-4, rel=1e-3)
-        # the toggle's own window holds both states
-        assert model.emf_fundamental(table[0])[0] < 0.95 * 80e-6
-
-
-@pytest.mark.parametrize("changes, message", [({"rise_deg": 200.0}, "falling strobe edge"),
-                                              ({"rise_period": 15}, "settled window"),
-                                              ({"held": 1}, "fewer than two")])
-def test_toggle_windows_refuse_other_timing(changes, message):
-    with pytest.raises(ModelError, match=message):
-        model.toggle_windows(*toggled_record(**changes))
-
-
-def test_toggle_windows_need_one_toggle_each_way():
-    time, drive, emf, vdd, chop = toggled_record()
-    with pytest.raises(ModelError, match="0 rising edges"):
-        model.toggle_windows(time, drive, emf, vdd, np.zeros_like(chop))
 
 
 # ---------------------------------------------------------------------------
@@ -421,74 +281,6 @@ def test_offset_cases_cover_four_signs():
 
 
 # ---------------------------------------------------------------------------
-# Decks and netlists
-# ---------------------------------------------------------------------------
-
-def test_compose_replaces_cells_keeps_parents_and_title(tmp_path):
-    deck = tmp_path / "benches" / "d.sp"
-    deck.parent.mkdir()
-    (tmp_path / "benches" / "other.spice").write_text("* other\n")
-    netlist = tmp_path / "c.spice"
-    netlist.write_text(".subckt menta_gm vdd vss\n.ends menta_gm\n")
-    deck.write_text("* title\n.include ../ip/menta_gm.spice\n.include ../ip/menta_readout.spice\n"
-                    ".include other.spice\nr1 a 0 1\n.end\n")
-    text = model.compose(deck, "h.spice", netlist, (".param x=1",))
-    lines = text.splitlines()
-    assert lines[0] == "* title"
-    assert lines[1:3] == ['.include "h.spice"', f'.include "{netlist}"']
-    assert "menta_gm.spice" not in text
-    assert f".include {(tmp_path / 'ip' / 'menta_readout.spice').resolve()}" in lines
-    assert f".include {(tmp_path / 'benches' / 'other.spice').resolve()}" in lines
-    assert lines[-2:] == [".param x=1", ".end"]
-
-
-def test_failed_log_is_seen():
-    assert model.FAILURE.search("Error: unknown subckt: xb a b\n")
-    assert model.FAILURE.search("doAnalyses: TRAN:  Timestep too small\n")
-    assert not model.FAILURE.search("vn_nv = 12.2\nNo. of Data Rows : 1\n")
-
-
-def test_figures_of_keeps_numbers_only():
-    values = model.figures_of("gm1_us = 339.4\nlabel = abc\ncr_ff = 2.592e+01\n")
-    assert values == {"gm1_us": 339.4, "cr_ff": 25.92}
-
-
-def test_refresh_size_from_netlist():
-    text = (".subckt menta_gm a b\nxrefresh_p a b sky130_fd_pr__cap_mim_m3_1 w=9 l=9\n.ends\n"
-            ".subckt menta_cmfb vdd vss\nxrefresh_p t b sky130_fd_pr__cap_mim_m3_1 w=3.45 l=3.5  $ 25 fF\n.ends\n")
-    assert model.refresh_size(text) == (3.45, 3.5)
-    with pytest.raises(ModelError, match="no menta_cmfb"):
-        model.refresh_size(".subckt menta_gm a b\n.ends\n")
-
-
-# ---------------------------------------------------------------------------
-# Temperature and corners
-# ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("celsius", [-40.0, 27.0, 125.0])
-def test_temperature_inverts_etf_reading(celsius):
-    assert model.temperature(model.etf_reading(celsius)) == pytest.approx(celsius, abs=1e-3)
-
-
-def test_etf_reading_rises_with_temperature():
-    assert model.etf_reading(-40) < model.etf_reading(27) < model.etf_reading(125)
-
-
-def test_reading_outside_law_fails():
-    with pytest.raises(ModelError, match="outside"):
-        model.temperature(120.0)
-
-
-@pytest.mark.parametrize("celsius, forward, backward", [
-    (125, "ss_hot", "ff_hot"), (76, "tt", "ff_hot"), (-6.5, "tt", "ss_cold"),
-    (-7, "ss_cold", "ss_cold"), (-6, "tt", "tt"), (100, "ss_hot", "ff_hot")])
-def test_nearest_corner_takes_first_of_a_tie(celsius, forward, backward):
-    corners = [("tt", 27.0), ("ss_cold", -40.0), ("ss_hot", 125.0), ("ff_hot", 125.0)]
-    assert model.nearest_corner(celsius, corners) == forward
-    assert model.nearest_corner(celsius, corners[::-1]) == backward
-
-
-# ---------------------------------------------------------------------------
 # Model on a loop record
 # ---------------------------------------------------------------------------
 
@@ -541,15 +333,13 @@ def test_formula_step_known_value():
 # Model bench through the sign-off command
 # ---------------------------------------------------------------------------
 
-def fake_signoff(tmp_path, monkeypatch, text):
-    """A sign-off command that writes one model log with the given text."""
-    script = tmp_path / "signoff"
-    script.write_text("#!/bin/sh\n"
-                      "while [ \"$1\" != \"--out\" ]; do shift; done\n"
-                      "mkdir -p \"$2/spec/model/c\"\n"
-                      f"cat > \"$2/spec/model/c/command.log\" <<'END'\n{text}END\n")
-    script.chmod(0o755)
-    monkeypatch.setenv("SIGNOFF", str(script))
+@pytest.mark.parametrize("celsius, forward, backward", [
+    (125, "ss_hot", "ff_hot"), (76, "tt", "ff_hot"), (-6.5, "tt", "ss_cold"),
+    (-7, "ss_cold", "ss_cold"), (-6, "tt", "tt"), (100, "ss_hot", "ff_hot")])
+def test_nearest_corner_takes_first_of_a_tie(celsius, forward, backward):
+    corners = [("tt", 27.0), ("ss_cold", -40.0), ("ss_hot", 125.0), ("ff_hot", 125.0)]
+    assert model.nearest_corner(celsius, corners) == forward
+    assert model.nearest_corner(celsius, corners[::-1]) == backward
 
 
 @pytest.mark.parametrize("celsius, corner", [(-30, "ss_cold"), (60, "tt"), (110, "ss_hot")])
@@ -576,34 +366,9 @@ def test_bench_at_without_log_fails(tmp_path, monkeypatch):
 # Decimator bench inputs
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("celsius, lag, amplitude", [(27, 75.44, 80e-6), (125, 97.29, 54.6e-6)])
-def test_ladder_emf_fundamental(celsius, lag, amplitude):
-    found_amplitude, found_lag = model.emf_fundamental(model.ladder_emf(celsius))
-    assert found_lag == pytest.approx(lag, abs=0.01)
-    assert found_amplitude == pytest.approx(amplitude, rel=0.01)
-
-
 def test_write_inputs_plusargs(tmp_path):
     arguments = model.write_inputs(tmp_path / "inputs", celsius=27, seed=7)
     assert arguments == [f"+model_params={tmp_path / 'inputs' / 'typical.params'}",
                          f"+model_emf={tmp_path / 'inputs' / 'typical.emf'}", "+model_seed=7"]
-    assert model.read_parameters(tmp_path / "inputs" / "typical.params") == pytest.approx(model.TYPICAL)
-    assert (tmp_path / "inputs" / "typical.emf").read_text().startswith(f"emf 1 {model.HARMONICS}\n")
-
-
-@pytest.mark.parametrize("chop, phase", [(0, "75.2500"), (1, "75.1000")])
-def test_conv_reads_the_chosen_state(tmp_path, monkeypatch, capsys, chop, phase):
-    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\nprecise_rms_deg = 0.054\n"
-                 "chopped_precise_phase_deg = 75.10\nchopped_precise_rms_deg = 0.044\n")
-    monkeypatch.setattr(model, "ROOT", tmp_path)
-    model.conv("precise", 27.0, chop)
-    printed = model.figures_of(capsys.readouterr().out)
-    assert f"{printed['phase_deg']:.4f}" == phase
-    assert printed["chop"] == chop
-
-
-def test_conv_without_chopped_figure_fails(tmp_path, monkeypatch):
-    fake_signoff(tmp_path, monkeypatch, "precise_phase_deg = 75.25\nprecise_rms_deg = 0.054\n")
-    monkeypatch.setattr(model, "ROOT", tmp_path)
-    with pytest.raises(ModelError, match="chopped_precise_phase_deg"):
-        model.conv("precise", 27.0, 1)
+    assert blocks.read_parameters(tmp_path / "inputs" / "typical.params") == pytest.approx(blocks.TYPICAL)
+    assert (tmp_path / "inputs" / "typical.emf").read_text().startswith(f"emf 1 {HARMONICS}\n")

@@ -163,7 +163,7 @@ a view or run a longer sweep outside CI.
 | `make leak` | integrator leak time constant |
 | `make offset` | comparator offset, 30 mismatch samples at tt |
 | `make model` | block simulations and the real-number model, precise and fast resolution |
-| `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner, with its phase, the temperature it stands for and the rms (MODE=fast for OSR 64, CHOP=1 for the chopped conversion) |
+| `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner (python3 -m menta.conv), with its phase, the temperature that the law gives for it and the rms in degrees and kelvin (MODE=fast for OSR 64, CHOP=1 for the chopped conversion, TRIM=-512 to 511 adds that many 1/64 K to the temperature) |
 | `make chop-costs` | the model bench with the chopped readings for every DROP from 0 to 4, the toggle's cost in both modes and the fast-mode offset share, outside CI |
 | `make flow` | menta_decimator through the stock sky130_fd_sc_hd flow, violations and slack |
 | `make datasheet` | the model from -40 to 125 C (doc/model_sweep.csv) and the datasheet plots, outside CI |
