@@ -20,9 +20,22 @@ from menta.reading import ModelError
 
 ROOT         = blocks.ROOT
 TEMPERATURES = (-40, -20, 0, 27, 50, 75, 100, 125)
+TRIM_CELSIUS = 27
+
+# Offset cases at 3 sigma, as the model bench names them. Their shares are
+# taken without noise and added to the reading with noise.
+CASES        = tuple(model.offset_cases(blocks.TYPICAL))
+SHARES       = tuple(f"{state}share_{case}_deg" for state in ("", "chopped_") for case in CASES)
 COLUMNS      = ("temp_c", "corner", "etf_phase_deg", "ideal_phase_deg", "precise_phase_deg",
                 "fast_phase_deg", "precise_rms_deg", "fast_rms_deg", "vn_total_nv",
-                "emf_amplitude_uv")
+                "emf_amplitude_uv", "chopped_precise_phase_deg") + SHARES
+QUIET        = tuple(f"quiet_{state}{case}_phase_deg" for state in ("", "chopped_")
+                     for case in ("nominal",) + CASES)
+
+# Temperature error of the model in kelvin, before and after the trim
+STATES        = ("unchopped", "chopped")
+ERROR_COLUMNS = ("temp_c", "corner") + tuple(f"{state}_{trim}{bound}_k" for trim in ("", "trimmed_")
+                                             for state in STATES for bound in ("error", "low", "high"))
 
 # Offset sweep at ss_hot, where the leak costs most
 OFFSET_CELSIUS = 125
@@ -36,9 +49,14 @@ OFFSET_COLUMNS = ("block", "offset_mv", "chop", "precise_phase_deg", "share_deg"
 
 def model_run(celsius, out):
     """One row of the sweep from the model bench."""
-    corner, values = model.bench_at(celsius, out / f"t{celsius:+04d}", COLUMNS[3:])
+    figures = COLUMNS[3:11]
+    corner, values = model.bench_at(celsius, out / f"t{celsius:+04d}", figures + QUIET)
     row = {"temp_c": celsius, "corner": corner, "etf_phase_deg": etf.ideal_phase(celsius)}
-    row.update({name: values[name] for name in COLUMNS[3:]})
+    row.update({name: values[name] for name in figures})
+    for state in ("", "chopped_"):
+        nominal = values[f"quiet_{state}nominal_phase_deg"]
+        for case in CASES:
+            row[f"{state}share_{case}_deg"] = values[f"quiet_{state}{case}_phase_deg"] - nominal
     return row
 
 
@@ -85,7 +103,46 @@ def read_table(path):
             table[name] = np.array([float(row[name]) for row in rows])
         except (TypeError, ValueError):
             raise ModelError(f"{path}: column {name} holds a value that is not a number") from None
+        if not np.all(np.isfinite(table[name])):
+            raise ModelError(f"{path}: column {name} holds a value that is not finite")
     return table
+
+
+# ---------------------------------------------------------------------------
+# Temperature error
+# ---------------------------------------------------------------------------
+
+def temperature_errors(table):
+    """T(reading) - T in kelvin by the exact inverse law, nominal and offset bounds, chopped and not.
+
+    The trimmed figures take off each case's own error at TRIM_CELSIUS, as a
+    one-point trim of that part would.
+    """
+    celsius = table["temp_c"]
+    trim = np.nonzero(celsius == TRIM_CELSIUS)[0]
+    if len(trim) != 1:
+        raise ModelError(f"the sweep holds {len(trim)} rows at {TRIM_CELSIUS} C, expected one")
+    errors = {"temp_c": celsius, "corner": table["corner"]}
+    trimmed = {}
+    for state, prefix in (("unchopped", ""), ("chopped", "chopped_")):
+        nominal = table[f"{prefix}precise_phase_deg"]
+        cases = [nominal] + [nominal + table[f"{prefix}share_{case}_deg"] for case in CASES]
+        kelvin = np.array([[reading.temperature(phase) for phase in case] for case in cases]) - celsius
+        after = kelvin - kelvin[:, trim]
+        for name, values in (("", kelvin), ("trimmed_", after)):
+            trimmed[f"{state}_{name}error_k"] = values[0]
+            trimmed[f"{state}_{name}low_k"] = values[1:].min(axis=0)
+            trimmed[f"{state}_{name}high_k"] = values[1:].max(axis=0)
+    errors.update(trimmed)
+    return errors
+
+
+def write_errors(path, errors):
+    rows = [{name: (errors[name][index] if name == "corner" else float(errors[name][index]))
+             for name in ERROR_COLUMNS} for index in range(len(errors["temp_c"]))]
+    for row in rows:
+        row["temp_c"] = int(round(row["temp_c"]))
+    write_csv(path, "plots from doc/model_sweep.csv", ERROR_COLUMNS, rows)
 
 
 # ---------------------------------------------------------------------------
@@ -228,9 +285,35 @@ def plot_offsets(rows, path):
     save(figure, axis, "input offset (mV)", "reading - zero-offset reading (deg)", path)
 
 
-def plots(table_path, folder, offsets_path):
+def plot_temperature_error(errors, path):
+    """Model's temperature error before and after the one-point trim, offset cases as a band."""
+    figure, panels = plt.subplots(2, 1, figsize=(6.0, 5.6), dpi=80, sharex=True)
+    celsius = errors["temp_c"]
+    for axis, trim, title in ((panels[0], "", "before trim"),
+                              (panels[1], "trimmed_", f"after a one-point trim at {TRIM_CELSIUS} C")):
+        for state, style in (("unchopped", "s--"), ("chopped", "o-")):
+            line, = axis.plot(celsius, errors[f"{state}_{trim}error_k"], style, ms=4, lw=1.0,
+                              label=f"{state}, zero offset")
+            axis.fill_between(celsius, errors[f"{state}_{trim}low_k"], errors[f"{state}_{trim}high_k"],
+                              color=line.get_color(), alpha=0.2, lw=0, label=f"{state}, 3-sigma offsets")
+        axis.axhline(0.0, color="0.3", lw=0.8)
+        axis.set_title(title, fontsize=9)
+        axis.set_ylabel("T(reading) - T (K)")
+        axis.grid(alpha=0.3)
+    panels[0].legend(fontsize=7, ncol=2)
+    panels[1].set_xlabel("temperature (C)")
+    source = "generated by python3 -m menta.datasheet from doc/model_sweep.csv"
+    figure.text(0.99, 0.005, source, fontsize=6, color="0.5", ha="right", va="bottom")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    figure.savefig(path, metadata={"Software": source})
+
+
+def plots(table_path, folder, offsets_path, errors_path):
     table = read_table(table_path)
     folder.mkdir(parents=True, exist_ok=True)
+    errors = temperature_errors(table)
+    write_errors(errors_path, errors)
+    plot_temperature_error(errors, folder / "temperature_error.png")
     plot_transfer(table, folder / "transfer.png")
     plot_nonlinearity(table, folder / "nonlinearity.png")
     plot_resolution(table, folder / "resolution.png")
@@ -242,16 +325,17 @@ def main(argv=None):
     parser.add_argument("step", choices=("sweep", "offsets", "plots"))
     parser.add_argument("--table", default=str(ROOT / "doc" / "model_sweep.csv"))
     parser.add_argument("--offsets", default=str(ROOT / "doc" / "model_offsets.csv"))
+    parser.add_argument("--errors", default=str(ROOT / "doc" / "model_temperature_error.csv"))
     parser.add_argument("--out", default=str(ROOT / "build" / "datasheet"))
     parser.add_argument("--images", default=str(ROOT / "doc" / "img"))
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--jobs", type=int, default=2)
     arguments = parser.parse_args(argv)
     try:
         if arguments.step == "sweep":
             write_table(arguments.table, sweep(Path(arguments.out), arguments.jobs))
         if arguments.step == "offsets":
             write_offsets(arguments.offsets, *offset_sweep(Path(arguments.out) / "offsets", 2))
-        plots(arguments.table, Path(arguments.images), arguments.offsets)
+        plots(arguments.table, Path(arguments.images), arguments.offsets, arguments.errors)
     except ModelError as error:
         print(f"datasheet: error: {error}", file=sys.stderr)
         return 1
