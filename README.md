@@ -166,7 +166,7 @@ a view or run a longer sweep outside CI.
 | `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner (python3 -m menta.conv), with its phase, the temperature that the law gives for it and the rms in degrees and kelvin (MODE=fast for OSR 64, CHOP=1 for the chopped conversion, TRIM=-512 to 511 adds that many 1/64 K to the temperature) |
 | `make chop-costs` | the model bench with the chopped readings for every DROP from 0 to 4, the toggle's cost in both modes and the fast-mode offset share, outside CI |
 | `make flow` | menta_decimator through the stock sky130_fd_sc_hd flow, violations and slack |
-| `make datasheet` | the model from -40 to 125 C (doc/model_sweep.csv) and the datasheet plots, outside CI |
+| `make datasheet` | the model from -40 to 125 C, two temperatures at a time (doc/model_sweep.csv), its temperature error before and after a one-point trim (doc/model_temperature_error.csv) and the datasheet plots, outside CI |
 | `make datasheet-offsets` | the precise reading against each offset at ss_hot, chopped and unchopped (doc/model_offsets.csv), and the datasheet plots, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
 | `make test` | pytest, then signoff on every configuration |

@@ -245,20 +245,20 @@ takes the block parameters of the corner nearest its temperature (ss_cold
 below -6.5 C, tt up to 76 C and ss_hot above) with the ETF at its own
 temperature, from `make datasheet` (python3 -m menta.datasheet sweep, which
 writes doc/model_sweep.csv) on the extracted core, with the circuits and
-model of commit d8b5f05, the CI run of section 4. The ideal reading
+model of commit 0d9f4bb. The ideal reading
 is the ideal loop on the same EMF, and the difference is the readout error of
 the model.
 
 | Temperature | Corner | ETF phase | Ideal reading | Model reading, OSR 4096 | Model - ideal | rms, OSR 4096 | rms, OSR 64 |
 |---|---|---|---|---|---|---|---|
-| -40 C | ss_cold | 60.03 | 61.67 | 61.88 | +0.213 | 0.050 | 0.33 |
-| -20 C | ss_cold | 64.65 | 65.72 | 65.92 | +0.200 | 0.054 | 0.36 |
-| 0 C | tt | 69.23 | 69.71 | 69.88 | +0.174 | 0.048 | 0.33 |
-| 27 C | tt | 75.36 | 75.08 | 75.24 | +0.160 | 0.054 | 0.36 |
-| 50 C | tt | 80.53 | 79.70 | 79.85 | +0.148 | 0.060 | 0.40 |
-| 75 C | tt | 86.12 | 84.84 | 84.97 | +0.135 | 0.067 | 0.45 |
-| 100 C | ss_hot | 91.67 | 90.17 | 90.31 | +0.141 | 0.108 | 0.72 |
-| 125 C | ss_hot | 97.18 | 95.77 | 95.90 | +0.126 | 0.123 | 0.83 |
+| -40 C | ss_cold | 60.03 | 61.68 | 61.89 | +0.213 | 0.050 | 0.34 |
+| -20 C | ss_cold | 64.65 | 65.73 | 65.93 | +0.200 | 0.054 | 0.36 |
+| 0 C | tt | 69.23 | 69.71 | 69.89 | +0.174 | 0.048 | 0.32 |
+| 27 C | tt | 75.36 | 75.09 | 75.25 | +0.160 | 0.054 | 0.36 |
+| 50 C | tt | 80.53 | 79.71 | 79.86 | +0.148 | 0.060 | 0.40 |
+| 75 C | tt | 86.12 | 84.85 | 84.98 | +0.135 | 0.067 | 0.45 |
+| 100 C | ss_hot | 91.67 | 90.18 | 90.32 | +0.141 | 0.108 | 0.72 |
+| 125 C | ss_hot | 97.18 | 95.78 | 95.91 | +0.125 | 0.123 | 0.82 |
 
 All phases are in degrees. The reading rises by 34.0 degrees over the range,
 0.21 degree per kelvin on average, and the model's error stays between
@@ -300,6 +300,41 @@ point lies more than 0.015 degree from the zero-offset reading, which is the
 size of the count pattern that a loop without noise leaves (doc/notes/91).
 
 ![Offset share against offset at ss_hot](img/offsets.png)
+
+### 6.2 Temperature Error
+
+The model's temperature error is the temperature that the exact inverse of
+the law gives for the model's precise reading, less the ETF's temperature.
+The law is the ideal loop's reading of the bench ETF (menta/reading.py), so
+the error holds only what the readout adds. It comes from the sweep of
+section 6, in which every row also carries the chopped reading and the
+shares of the four cases with both offsets at their 3-sigma limits, taken
+without noise as in section 6.1. The offset bounds are the reading plus the
+smallest and the largest of those shares. A one-point trim at 27 C takes off
+each case's own error at 27 C. The figures are from the model, not from a
+transistor-level run, and are listed below for -40 to 125 C.
+
+| Figure | Unchopped | Chopped |
+|---|---|---|
+| Error before trim, zero offset | +0.60 to +1.21 K | +0.82 to +1.12 K |
+| Error before trim, 3-sigma offsets | -1.40 to +2.86 K | +0.79 to +1.12 K |
+| Error after trim at 27 C, zero offset | -0.33 to +0.28 K | -0.05 to +0.25 K |
+| Error after trim at 27 C, 3-sigma offsets | -2.73 to +2.23 K | -0.06 to +0.27 K |
+
+The error of each temperature is in doc/model_temperature_error.csv, from
+`make datasheet` at commit 0d9f4bb on the extracted core. Chopped, the
+offsets move the error by at most 0.08 K, and what remains is the
+readout's own systematic part (the transconductor's lag and the leak on the
+signal's own waveform), which follows the signal and is not chopped. It is
++0.8 to +1.1 K before trim, so the trim removes most of it. After the trim
+the residue is largest at -40 C (+0.25 K). Below -6.5 C the sweep takes the
+block parameters of ss_cold instead of tt, so part of that residue is the
+step between the two corners rather than temperature alone. Unchopped, the
+offsets spread the error over 4 K before trim, and a one-point trim does not
+remove the spread, because the offsets' share of the reading changes sign
+between 50 and 75 C.
+
+![Temperature error against temperature](img/temperature_error.png)
 
 ## 7 Resolution
 
