@@ -123,17 +123,15 @@ def temperature_errors(table):
     if len(trim) != 1:
         raise ModelError(f"the sweep holds {len(trim)} rows at {TRIM_CELSIUS} C, expected one")
     errors = {"temp_c": celsius, "corner": table["corner"]}
-    trimmed = {}
     for state, prefix in (("unchopped", ""), ("chopped", "chopped_")):
         nominal = table[f"{prefix}precise_phase_deg"]
         cases = [nominal] + [nominal + table[f"{prefix}share_{case}_deg"] for case in CASES]
         kelvin = np.array([[reading.temperature(phase) for phase in case] for case in cases]) - celsius
         after = kelvin - kelvin[:, trim]
         for name, values in (("", kelvin), ("trimmed_", after)):
-            trimmed[f"{state}_{name}error_k"] = values[0]
-            trimmed[f"{state}_{name}low_k"] = values[1:].min(axis=0)
-            trimmed[f"{state}_{name}high_k"] = values[1:].max(axis=0)
-    errors.update(trimmed)
+            errors[f"{state}_{name}error_k"] = values[0]
+            errors[f"{state}_{name}low_k"] = values[1:].min(axis=0)
+            errors[f"{state}_{name}high_k"] = values[1:].max(axis=0)
     return errors
 
 

@@ -79,7 +79,6 @@ def slope(celsius, step=0.5):
 # EMF of the bench ETF
 # ---------------------------------------------------------------------------
 
-
 def ladder_emf(celsius, harmonics=HARMONICS):
     """One window of EMF coefficients from the bench ETF ladder, heater at 1 mW mean.
 
