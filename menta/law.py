@@ -13,7 +13,8 @@ import numpy as np
 from numpy.polynomial import Polynomial
 from scipy.interpolate import PchipInterpolator
 
-from menta.model import DROP, etf_reading
+from menta.model import DROP
+from menta.reading import etf_reading
 
 # ---------------------------------------------------------------------------
 # Contract

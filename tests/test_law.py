@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from menta import law, model
+from menta import law, reading
 from menta.law import LawError
 
 ROOT    = Path(__file__).resolve().parent.parent
@@ -80,7 +80,7 @@ def test_exact_temperature_inverts_ideal_density(celsius):
 
 @pytest.mark.parametrize("density", [0.21, 0.4453, 0.6, 0.8391])
 def test_exact_temperature_agrees_with_brentq(density):
-    assert abs(law.exact_temperature(density) - model.temperature(45 + 67.5 * density)) < 1e-5
+    assert abs(law.exact_temperature(density) - reading.temperature(45 + 67.5 * density)) < 1e-5
 
 
 def test_exact_temperature_takes_arrays():
