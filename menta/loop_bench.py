@@ -10,8 +10,9 @@ from pathlib import Path
 from menta import blocks, loop_post
 from menta.reading import ModelError
 
-DECK    = blocks.BENCHES / "loop.sp"
-FIGURES = ("power_mw", "heater_mw")
+DECK     = blocks.BENCHES / "loop.sp"
+ETF_VIEW = blocks.ROOT / "build" / "etf" / "menta_etf.spice"
+FIGURES  = ("power_mw", "heater_mw")
 
 
 def emf_dc(text):
@@ -25,6 +26,24 @@ def emf_dc(text):
     return value
 
 
+def check_etf_view(path=None):
+    """The ETF view must take emf_dc.
+
+    ngspice drops an instance parameter that the subcircuit does not declare
+    without a word, so a view older than emf_dc runs every DC case at zero DC.
+    """
+    path = Path(path or ETF_VIEW)
+    if not path.is_file():
+        raise ModelError(f"{path} not found; run make etf")
+    for line in path.read_text().splitlines():
+        words = line.lower().split()
+        if words[:2] == [".subckt", "menta_etf"]:
+            if not any(word.startswith("emf_dc=") for word in words):
+                raise ModelError(f"{path} declares no emf_dc; it is older than menta/etf.py, run make etf")
+            return
+    raise ModelError(f"{path} holds no .subckt menta_etf")
+
+
 def main(argv=None):
     try:
         folder = Path(blocks.environment("SIGNOFF_DIR"))
@@ -34,6 +53,7 @@ def main(argv=None):
         if chop not in ("0", "1"):
             raise ModelError(f"SIGNOFF_CHOP is {chop!r}, expected 0 or 1")
         emf_dc_mv = emf_dc(os.environ.get("SIGNOFF_EMF_DC_MV", "0"))
+        check_etf_view()
         values = blocks.run_deck("loop_run", DECK, folder, header, netlist, FIGURES,
                                 extra=[f".param chop = {chop}", f".param emf_dc_mv = {emf_dc_mv!r}"])
     except ModelError as error:

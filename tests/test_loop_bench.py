@@ -21,6 +21,9 @@ def bench(tmp_path, monkeypatch):
     folder.mkdir()
     (tmp_path / "cells.spice").write_text(".subckt menta_gm vdd vss\n.ends menta_gm\n")
     monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+    view = tmp_path / "menta_etf.spice"
+    view.write_text(".subckt menta_etf hp hn tp tn emf tetf=27 emf_dc=0\n.ends menta_etf\n")
+    monkeypatch.setattr(loop_bench, "ETF_VIEW", view)
     for name, value in (("SIGNOFF_DIR", folder), ("SIGNOFF_HEADER", tmp_path / "header.spice"),
                         ("SIGNOFF_NETLIST", tmp_path / "cells.spice")):
         monkeypatch.setenv(name, str(value))
@@ -106,3 +109,29 @@ def test_state_reaches_the_measurement(bench, capsys, monkeypatch):
     monkeypatch.setattr(loop_bench.loop_post, "main", lambda argv: calls.append(argv) or 0)
     assert loop_bench.main() == 0
     assert calls == [[str(folder / "loop.dat"), "--log", str(folder / "loop_run.log"), "--chop", "1"]]
+
+
+# ---------------------------------------------------------------------------
+# ETF view
+# ---------------------------------------------------------------------------
+
+def test_etf_view_with_emf_dc_passes(tmp_path):
+    view = tmp_path / "menta_etf.spice"
+    view.write_text("* ETF\n.subckt menta_etf hp hn tp tn emf tetf=27 emf_dc=0\n.ends menta_etf\n")
+    loop_bench.check_etf_view(view)
+
+
+def test_etf_view_without_emf_dc_fails(tmp_path):
+    view = tmp_path / "menta_etf.spice"
+    view.write_text("* ETF\n.subckt menta_etf hp hn tp tn emf tetf=27\n.ends menta_etf\n")
+    with pytest.raises(loop_bench.ModelError, match="declares no emf_dc"):
+        loop_bench.check_etf_view(view)
+
+
+def test_missing_or_empty_etf_view_fails(tmp_path):
+    with pytest.raises(loop_bench.ModelError, match="not found"):
+        loop_bench.check_etf_view(tmp_path / "none.spice")
+    view = tmp_path / "menta_etf.spice"
+    view.write_text("* nothing here\n")
+    with pytest.raises(loop_bench.ModelError, match="no .subckt menta_etf"):
+        loop_bench.check_etf_view(view)
