@@ -12,19 +12,15 @@
 * slowly, and once the steps grow past a few regeneration time constants,
 * gear integration damps the regeneration and holds the StrongARM between
 * its states for the whole strobe (doc/notes/83). The corners of this
-* unconnected source hold the step to 0.1 ns for 2 ns after the strobe's
+* unconnected source hold the step to 0.2 ns for 2 ns after the strobe's
 * rising edge, and let it grow over the next 6 ns.
 .param tdecide = {tper*258.75/360}
-vdecide  decide  0  pwl(0 0 {tdecide} 0 {tdecide + 0.1n} 1 {tdecide + 0.2n} 0
-+ {tdecide + 0.3n} 1 {tdecide + 0.4n} 0 {tdecide + 0.5n} 1
-+ {tdecide + 0.6n} 0 {tdecide + 0.7n} 1 {tdecide + 0.8n} 0
-+ {tdecide + 0.9n} 1 {tdecide + 1n} 0 {tdecide + 1.1n} 1
-+ {tdecide + 1.2n} 0 {tdecide + 1.3n} 1 {tdecide + 1.4n} 0
-+ {tdecide + 1.5n} 1 {tdecide + 1.6n} 0 {tdecide + 1.7n} 1
-+ {tdecide + 1.8n} 0 {tdecide + 1.9n} 1 {tdecide + 2n} 0
-+ {tdecide + 2.25n} 1 {tdecide + 2.5n} 0 {tdecide + 2.75n} 1
-+ {tdecide + 3n} 0 {tdecide + 3.5n} 1 {tdecide + 4n} 0 {tdecide + 5n} 1
-+ {tdecide + 6n} 0 {tdecide + 8n} 1 {tper} 0) r=0
+vdecide  decide  0  pwl(0 0 {tdecide} 0 {tdecide + 0.2n} 1 {tdecide + 0.4n} 0 {tdecide + 0.6n} 1
++ {tdecide + 0.8n} 0 {tdecide + 1n} 1 {tdecide + 1.2n} 0
++ {tdecide + 1.4n} 1 {tdecide + 1.6n} 0 {tdecide + 1.8n} 1
++ {tdecide + 2n} 0 {tdecide + 2.5n} 1 {tdecide + 3n} 0
++ {tdecide + 4n} 1 {tdecide + 5n} 0 {tdecide + 6n} 1
++ {tdecide + 8n} 0 {tper} 0) r=0
 .save v(drive) v(strobe) v(bit) v(xdut.intp) v(xdut.intn) v(emf) v(xdut.vcmo)
 + v(vdd) v(vext) v(heat) i(vext)
 

@@ -10,4 +10,4 @@ These windows started with the integrator within microvolts of the comparator's 
 
 ## Fix
 
-benches/loop_run.spice holds an unconnected PWL source whose corners repeat every period and force steps of 0.1 ns for 2 ns after the rising edge of strobe, growing to 2 ns over the next 6 ns. This adds about 30 time points per period.
+benches/loop_run.spice holds an unconnected PWL source whose corners repeat every period and force steps of 0.1 ns for 2 ns after the rising edge of strobe, growing to 2 ns over the next 6 ns. This adds about 30 time points per period. The spacing was then widened to 0.2 ns, the step limit of the comparator bench, which adds about 16 points per period. At ss_hot the nominal run, the inverted state and the three mismatch samples read +0.1722, +0.1818, 0.1375, 0.1914 and 0.3047 degree with either spacing, and their records have 6 to 7 % fewer points with the wider one.
