@@ -90,8 +90,9 @@ module menta_temperature_tb;
     task automatic convert(input logic [24:0] new_count, input logic new_osr, input logic new_chop,
                            input logic signed [9:0] new_trim, input logic signed [15:0] expected,
                            input int tag);
-        logic was_valid;
-        int   finished;
+        logic               was_valid;
+        logic signed [15:0] result;
+        int                 finished;
 
         if (new_osr !== osr_sel || new_chop !== chop_en) begin
             osr_sel = new_osr;
@@ -124,9 +125,11 @@ module menta_temperature_tb;
                                    new_chop, new_trim));
                 if (tag > 0)
                     $display("result %0d %0d", tag, temperature);
+                result = temperature;
             end
-            if (period > LONGEST && temperature !== expected)
-                fail($sformatf("temperature moved to %0d after the conversion", temperature));
+            if (period > LONGEST && temperature !== result)
+                fail($sformatf("temperature moved from %0d to %0d after the conversion",
+                               result, temperature));
         end
 
         if (!was_valid) begin
