@@ -40,7 +40,7 @@ RANDOM_COUNTS = 1000
 MIN_COMPARED  = 1000
 LAW_CELSIUS   = range(-40, 126)
 TRIM_ENDS     = (-512, 0, 511)
-RESTART_AFTER = (2, 20, 40)
+RESTART_AFTER = (1, 10, 19)      # the shortest conversion, at 8 segment bits, takes 20
 SEED          = 1
 LSB_K         = 1 / 64
 

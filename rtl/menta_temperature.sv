@@ -26,11 +26,16 @@ module menta_temperature
     // two, so that eleven steps over the 21-bit reciprocal make the shift
     // of 20 that the law asks for. An odd VB is handled the same way, by
     // shifting v left by one and taking one more bit of shift.
+    //
+    // Each Horner product is scaled by v / 2^VB, below one, so no
+    // intermediate exceeds the sum of up to four coefficients and two bits
+    // above COEFFICIENT_WIDTH hold them all. ACCUMULATOR_WIDTH, which also
+    // covers the unscaled product, is not needed here.
     localparam int VB           = 24 - SEGMENT_BITS;
     localparam int HORNER_STEPS = (VB + 1) / 2;
     localparam int NORM_STEPS   = 11;
     localparam int OPERAND_BITS = 2 * ((HORNER_STEPS > NORM_STEPS) ? HORNER_STEPS : NORM_STEPS);
-    localparam int WIDTH        = (ACCUMULATOR_WIDTH > 28) ? ACCUMULATOR_WIDTH : 28;
+    localparam int WIDTH        = (COEFFICIENT_WIDTH + 2 > 28) ? COEFFICIENT_WIDTH + 2 : 28;
     localparam int SUM_WIDTH    = WIDTH + 2;
     localparam int STEP_BITS    = 4;
 
@@ -41,8 +46,6 @@ module menta_temperature
             $fatal(1, "menta_temperature: SEGMENT_BITS %0d is outside 1 to 8", SEGMENT_BITS);
         if (FRACTION_BITS < 1)
             $fatal(1, "menta_temperature: FRACTION_BITS %0d is below 1", FRACTION_BITS);
-        if (COEFFICIENT_WIDTH > WIDTH)
-            $fatal(1, "menta_temperature: coefficients wider than the accumulator");
     end
 
     typedef enum logic [1:0] {
