@@ -114,7 +114,7 @@ crossed: etf gds
 	  chopper_charge chopper_switch --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
 # ---------------------------------------------------------------------------
-# Decimator through the stock sky130_fd_sc_hd flow
+# menta_logic through the stock sky130_fd_sc_hd flow
 # ---------------------------------------------------------------------------
 flow: setup
 	$(PY) -m menta.flow_bench build/flow

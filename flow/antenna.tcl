@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# antenna.tcl      antenna check of the routed decimator
+# antenna.tcl      antenna check of the routed logic
 # ---------------------------------------------------------------------------
 
 read_db $::env(STA_ODB)

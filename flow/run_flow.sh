@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ---------------------------------------------------------------------------
-# run_flow.sh      decimator through ORFS, then one-corner STA
+# run_flow.sh      menta_logic through ORFS, then one-corner STA
 # ---------------------------------------------------------------------------
 set -euo pipefail
 
@@ -18,7 +18,7 @@ rm -rf logs objects reports results sta
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" MENTA_ROOT="$root" finish
 
-results=$work/results/sky130hd/menta_decimator/base
+results=$work/results/sky130hd/menta_logic/base
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 # Timing with one corner loaded at a time
@@ -29,7 +29,7 @@ for corner in slow fast; do
         fast) liberty=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib ;;
     esac
     STA_LIBERTY=$liberty STA_ODB=$results/6_final.odb \
-    STA_SPEF=$results/6_final.spef STA_SDC=$root/flow/menta_decimator.sdc \
+    STA_SPEF=$results/6_final.spef STA_SDC=$root/flow/menta_logic.sdc \
         openroad -no_init -no_splash -exit "$root/flow/corner_sta.tcl" \
         > "$work/sta/$corner.log" 2>&1
 done
@@ -38,3 +38,8 @@ done
 STA_ODB=$results/6_final.odb \
     openroad -no_init -no_splash -exit "$root/flow/antenna.tcl" \
     > "$work/sta/antenna.log" 2>&1
+
+# Area and cells of the final database
+STA_ODB=$results/6_final.odb \
+    openroad -no_init -no_splash -exit "$root/flow/area.tcl" \
+    > "$work/sta/area.log" 2>&1

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# flow_bench.py      decimator flow, violations and corner slack
+# flow_bench.py      logic flow, violations, corner slack and area
 # ---------------------------------------------------------------------------
 
 import math
@@ -10,11 +10,12 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RESULTS = "sky130hd/menta_decimator/base"
+RESULTS = "sky130hd/menta_logic/base"
 
 DRC_KEYS = ("violation type:", "srcs:", "congestion information:", "bbox")
 ANTENNA = re.compile(r"\[INFO ANT-000([12])\] Found (\d+) (pin|net) violations\.")
 WORST = re.compile(r"^worst slack (max|min) (\S+)\s*$")
+LOGIC = re.compile(r"^logic (cells|area) (\S+)\s*$")
 
 
 def drc_violations(text):
@@ -65,6 +66,27 @@ def worst_slacks(text):
     return found["max"], found["min"]
 
 
+def logic_size(text):
+    """(cell count, area in um^2) of the logic cells from the area script's log."""
+    found = {}
+    for line in text.splitlines():
+        match = LOGIC.match(line.strip())
+        if not match:
+            continue
+        kind, value = match.groups()
+        if kind in found:
+            raise ValueError(f"logic {kind} reported twice")
+        try:
+            found[kind] = int(value) if kind == "cells" else float(value)
+        except ValueError:
+            raise ValueError(f"unread logic {kind}: {line.strip()!r}") from None
+    if set(found) != {"cells", "area"}:
+        raise ValueError("logic cells and area not both in the log")
+    if found["cells"] <= 0 or not math.isfinite(found["area"]) or found["area"] <= 0:
+        raise ValueError("no logic cell in the final database")
+    return found["cells"], found["area"]
+
+
 def read_figures(work):
     """Figures from a finished run in the folder work."""
     reports = work / "reports" / RESULTS
@@ -78,6 +100,7 @@ def read_figures(work):
         figures[f"setup_{corner}_ns"] = setup
         figures[f"hold_{corner}_ns"] = hold
         figures[f"slack_{corner}_ns"] = min(setup, hold)
+    figures["cells"], figures["area_um2"] = logic_size((sta / "area.log").read_text())
     return figures
 
 

@@ -377,7 +377,7 @@ def main(argv=None):
               file=sys.stderr)
     for name, value in summary(*results):
         if isinstance(value, float):
-            print(f"{name} = {value:.5f}")
+            print(f"{name} = {value:.6f}")
         else:
             print(f"{name} = {value}")
     return 0

@@ -15,7 +15,7 @@ def case(name):
     return (CASES / name).read_text()
 
 
-def finished_run(folder, drc=None, antenna=None, slow=None, fast=None):
+def finished_run(folder, drc=None, antenna=None, slow=None, fast=None, area=None):
     """A work folder laid out as run_flow.sh leaves it."""
     reports = folder / "reports" / flow_bench.RESULTS
     reports.mkdir(parents=True)
@@ -24,6 +24,7 @@ def finished_run(folder, drc=None, antenna=None, slow=None, fast=None):
     (folder / "sta" / "antenna.log").write_text(case("antenna.log") if antenna is None else antenna)
     (folder / "sta" / "slow.log").write_text(case("sta_slow.log") if slow is None else slow)
     (folder / "sta" / "fast.log").write_text(case("sta_fast.log") if fast is None else fast)
+    (folder / "sta" / "area.log").write_text(case("area.log") if area is None else area)
     return folder
 
 
@@ -93,6 +94,25 @@ def test_slack_reported_twice_fails():
 
 
 # ---------------------------------------------------------------------------
+# Logic cells and area
+# ---------------------------------------------------------------------------
+
+def test_area_log_known_answer():
+    assert flow_bench.logic_size(case("area.log")) == (2836, pytest.approx(25690.89))
+
+
+@pytest.mark.parametrize("text", ["", "logic cells 2836\n", "logic area 25690.89\n",
+                                  "logic cells 2836\nlogic area x\n",
+                                  "logic cells 28.5\nlogic area 25690.89\n",
+                                  "logic cells 0\nlogic area 0.00\n",
+                                  "logic cells 2836\nlogic area nan\n",
+                                  "logic cells 2836\nlogic cells 2836\nlogic area 1.0\n"])
+def test_garbled_or_missing_area_fails(text):
+    with pytest.raises(ValueError):
+        flow_bench.logic_size(text)
+
+
+# ---------------------------------------------------------------------------
 # Figures of a finished run
 # ---------------------------------------------------------------------------
 
@@ -101,6 +121,8 @@ def test_figures_pick_the_worst_of_setup_and_hold(tmp_path):
     assert figures["violations"] == 6
     assert figures["slack_slow_ns"] == pytest.approx(0.5293)
     assert figures["slack_fast_ns"] == pytest.approx(0.0957)
+    assert figures["cells"] == 2836
+    assert figures["area_um2"] == pytest.approx(25690.89)
 
 
 def test_figures_pick_the_worst_in_the_other_order(tmp_path):
@@ -119,6 +141,13 @@ def test_missing_report_fails(tmp_path):
         flow_bench.read_figures(folder)
 
 
+def test_missing_area_log_fails(tmp_path):
+    folder = finished_run(tmp_path)
+    (folder / "sta" / "area.log").unlink()
+    with pytest.raises(OSError):
+        flow_bench.read_figures(folder)
+
+
 def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     folder = finished_run(tmp_path / "run")
     monkeypatch.setattr("sys.argv", ["flow_bench", str(folder)])
@@ -128,6 +157,8 @@ def test_bench_prints_figures(tmp_path, monkeypatch, capsys):
     assert "violations = 6" in printed
     assert "slack_slow_ns = 0.5293" in printed
     assert "slack_fast_ns = 0.0957" in printed
+    assert "cells = 2836" in printed
+    assert "area_um2 = 25690.8900" in printed
 
 
 def test_bench_fails_with_the_flow(tmp_path, monkeypatch, capsys):

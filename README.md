@@ -165,7 +165,7 @@ a view or run a longer sweep outside CI.
 | `make model` | block simulations and the real-number model, precise and fast resolution |
 | `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner, with its phase, the temperature it stands for and the rms (MODE=fast for OSR 64, CHOP=1 for the chopped conversion) |
 | `make chop-costs` | the model bench with the chopped readings for every DROP from 0 to 4, the toggle's cost in both modes and the fast-mode offset share, outside CI |
-| `make flow` | menta_decimator through the stock sky130_fd_sc_hd flow, violations and slack |
+| `make flow` | menta_logic (decimator and temperature conversion) through the stock sky130_fd_sc_hd flow, violations, slack, area and cells |
 | `make datasheet` | the model from -40 to 125 C (doc/model_sweep.csv) and the datasheet plots, outside CI |
 | `make datasheet-offsets` | the precise reading against each offset at ss_hot, chopped and unchopped (doc/model_offsets.csv), and the datasheet plots, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
@@ -176,11 +176,11 @@ a view or run a longer sweep outside CI.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block |
-| rtl/ | menta_decimator.sv |
+| rtl/ | menta_decimator.sv, menta_temperature.sv, menta_logic.sv and the generated law package menta_law_pkg.sv |
 | model/ | the real-number loop model and its Icarus top level |
 | benches/ | ngspice decks and SystemVerilog testbenches |
 | layout/ | one gdstk script per drawn cell |
-| flow/ | the decimator's OpenROAD configuration, constraints and run script |
+| flow/ | menta_logic's OpenROAD configuration, constraints and run scripts |
 | menta/ | ETF generator, sizing, measurements, bench commands and plots in Python |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, cases written by the project and planted faults |
