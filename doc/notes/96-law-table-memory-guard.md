@@ -10,4 +10,4 @@ The guard is there to catch a RAM that would otherwise be built of flip-flops. T
 
 ## 3 Fix
 
-flow/config.mk sets SYNTH_MEMORY_MAX_BITS to 8,192 with the reason beside it. The RTL and the generated package are unchanged. The run that followed passed every step with no routing or antenna violation, a worst slack of 1.005 ns at the slow corner (hold, 6.048 ns setup) and 0.181 ns at the fast corner (hold), and 2,836 logic cells in 25,691 um2 (`python3 -m menta.flow_bench build/flow`, 16 minutes on two cores). A table of more than 128 segments, or of wider coefficients, would need the guard raised again.
+flow/config.mk sets SYNTH_MEMORY_MAX_BITS to 8,192 with the reason beside it. The RTL and the generated package are unchanged. The run that followed passed every step with no routing or antenna violation, a worst slack of 1.005 ns at the slow corner (hold, 6.048 ns setup) and 0.181 ns at the fast corner (hold), and 2,836 logic cells in 25,691 um2 (`python3 -m menta.flow_bench build/flow`, 16 minutes on two cores). A table of 128 segments, or of coefficients wider than 32 bits at 64 segments, would need the guard raised again.
