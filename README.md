@@ -119,6 +119,20 @@ The decimator's ports are listed below.
 | valid, ready | output | 1 | count valid, and a pulse after every output |
 | chop | output | 1 | input chop for the readout, toggled every N/2 periods while chop_en is high |
 
+The logic that the flow builds is menta_logic (rtl/menta_logic.sv). It holds
+the decimator, with the ports above, and menta_temperature
+(rtl/menta_temperature.sv), which turns every valid count into a temperature
+by the law that python3 -m menta.law generates as rtl/menta_law_pkg.sv. A
+conversion takes 21 strobe periods with the present table, and a change of
+osr_sel or chop_en abandons it. The ports that menta_logic adds are listed
+below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| trim | input | 10 | signed offset added after the law, 1/64 K per LSB, taken when a conversion starts |
+| temperature | output | 16 | signed, 1/64 K per LSB, Celsius, held until the next conversion ends |
+| temperature_valid | output | 1 | high from the end of the first conversion of a valid count, low while valid is low |
+
 Datasheet section 2 gives the timing of each pin and port.
 
 ## 3 Set-up
