@@ -300,14 +300,20 @@ def load_law():
     return law
 
 
-# The law's exact temperatures take a root search each, so they are worked
-# out while the simulations run.
+# The law's exact temperatures are worked out while the simulations run
 def run_benches(folder):
     for source in sorted(set(VECTOR_SOURCES + LOGIC_SOURCES + RESET_SOURCES)):
         if not Path(source).is_file():
             raise BenchError(f"{source} not found")
 
     law = load_law()
+    try:
+        return judge(folder, law)
+    except law.LawError as error:
+        raise BenchError(f"the law refused an input: {error}") from None
+
+
+def judge(folder, law):
     table = law.build_table()
     rows, law_rows = build_vectors(law, table)
     vectors = folder / "temperature_vectors.txt"

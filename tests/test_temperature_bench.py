@@ -263,3 +263,17 @@ def test_no_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_law_refusal_fails(tmp_path, monkeypatch, capsys):
+    class LawError(Exception):
+        pass
+
+    def build_table():
+        raise LawError("count 5000 outside 0 to 4096")
+
+    monkeypatch.chdir(Path(__file__).resolve().parent.parent)
+    monkeypatch.setattr(bench, "load_law",
+                        lambda: SimpleNamespace(LawError=LawError, build_table=build_table))
+    assert bench.main([str(tmp_path)]) == 1
+    assert "law refused" in capsys.readouterr().err
