@@ -119,6 +119,20 @@ The decimator's ports are listed below.
 | valid, ready | output | 1 | count valid, and a pulse after every output |
 | chop | output | 1 | input chop for the readout, toggled every N/2 periods while chop_en is high |
 
+The logic that the flow builds is menta_logic (rtl/menta_logic.sv). It holds
+the decimator, with the ports above, and menta_temperature
+(rtl/menta_temperature.sv), which turns every valid count into a temperature
+by the law that python3 -m menta.law generates as rtl/menta_law_pkg.sv. A
+conversion takes 21 strobe periods with the present table, and a change of
+osr_sel or chop_en abandons it. The ports that menta_logic adds are listed
+below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| trim | input | 10 | signed offset added after the law, 1/64 K per LSB, taken when a conversion starts |
+| temperature | output | 16 | signed, 1/64 K per LSB, Celsius, held until the next conversion ends |
+| temperature_valid | output | 1 | high from the end of the first conversion of a valid count, low while valid is low |
+
 Datasheet section 2 gives the timing of each pin and port.
 
 ## 3 Set-up
@@ -165,7 +179,7 @@ a view or run a longer sweep outside CI.
 | `make model` | block simulations and the real-number model, precise and fast resolution |
 | `make conv MODE=precise TEMP=125` | one temperature (-40 to 125 C) through the model and decimator at the nearest corner (python3 -m menta.conv), with its phase, the temperature that the law gives for it and the rms in degrees and kelvin (MODE=fast for OSR 64, CHOP=1 for the chopped conversion, TRIM=-512 to 511 adds that many 1/64 K to the temperature) |
 | `make chop-costs` | the model bench with the chopped readings for every DROP from 0 to 4, the toggle's cost in both modes and the fast-mode offset share, outside CI |
-| `make flow` | menta_decimator through the stock sky130_fd_sc_hd flow, violations and slack |
+| `make flow` | menta_logic (decimator and temperature conversion) through the stock sky130_fd_sc_hd flow, violations, slack, area and cells |
 | `make datasheet` | the model from -40 to 125 C, two temperatures at a time (doc/model_sweep.csv), its temperature error before and after a one-point trim (doc/model_temperature_error.csv) and the datasheet plots, outside CI |
 | `make datasheet-offsets` | the precise reading against each offset at ss_hot, chopped and unchopped (doc/model_offsets.csv), and the datasheet plots, outside CI |
 | `make crossed` | each block's shortest bench at the crossed corners of benches/crossed.toml, outside CI |
@@ -176,11 +190,11 @@ a view or run a longer sweep outside CI.
 | Folder | Contents |
 |---|---|
 | ip/ | one SPICE subcircuit per block |
-| rtl/ | menta_decimator.sv |
+| rtl/ | menta_decimator.sv, menta_temperature.sv, menta_logic.sv and the generated law package menta_law_pkg.sv |
 | model/ | the real-number loop model and its Icarus top level |
 | benches/ | ngspice decks and SystemVerilog testbenches |
 | layout/ | one gdstk script per drawn cell |
-| flow/ | the decimator's OpenROAD configuration, constraints and run script |
+| flow/ | menta_logic's OpenROAD configuration, constraints and run scripts |
 | menta/ | ETF generator, sizing, measurements, bench commands and plots in Python |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest, cases written by the project and planted faults |
