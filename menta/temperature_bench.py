@@ -38,7 +38,9 @@ MODE_ORDER = [(64, 0), (64, 1), (4096, 1), (4096, 0)]
 
 RANDOM_COUNTS = 1000
 MIN_COMPARED  = 1000
-LAW_CELSIUS   = range(-40, 126)
+# Whole kelvins are multiples of the output's 1/64 K, so the law's own error
+# would round away on them. Thirds of a kelvin fall between output steps.
+LAW_CELSIUS   = [-40 + step / 3 for step in range(3 * 165 + 1)]
 TRIM_ENDS     = (-512, 0, 511)
 RESTART_AFTER = (1, 10, 19)      # the shortest conversion, at 8 segment bits, takes 20
 SEED          = 1
