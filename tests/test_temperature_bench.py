@@ -228,7 +228,7 @@ def test_vectors_cover_every_mode():
     kinds = [row[0] for row in rows]
     assert kinds.count(bench.CHANGE_AT_START) == 4
     assert kinds.count(bench.RESTART) == 12
-    assert len(law_rows) == 4 * 166
+    assert len(law_rows) == 4 * 496
     for osr, chopped in bench.MODE_ORDER:
         full = osr * (osr - 4) if chopped else osr * osr
         converted = [row for row in rows if row[0] == bench.CONVERT and row[2:4] == (osr, chopped)]
