@@ -229,6 +229,7 @@ def test_vectors_cover_every_mode():
     assert kinds.count(bench.CHANGE_AT_START) == 4
     assert kinds.count(bench.RESTART) == 12
     assert len(law_rows) == 4 * 496
+    assert sum((celsius * 64) % 1 > 0 for _, _, celsius, _ in law_rows.values()) == 4 * 330
     for osr, chopped in bench.MODE_ORDER:
         full = osr * (osr - 4) if chopped else osr * osr
         converted = [row for row in rows if row[0] == bench.CONVERT and row[2:4] == (osr, chopped)]
