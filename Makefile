@@ -94,8 +94,10 @@ model: etf gds
 # Block parameters come from the corner nearest TEMP, the ETF from TEMP.
 # CHOP=1 reads the chopped conversion, and TRIM adds 1/64 K steps (-512 to 511)
 # to the temperature.
+# make exports TEMP given on its command line, and Icarus would take it for
+# its temporary folder, so it is removed from the command's environment.
 conv: etf gds
-	$(PY) -m menta.conv --mode $(MODE) --temp $(TEMP) --chop $(CHOP) --trim $(TRIM)
+	env -u TEMP $(PY) -m menta.conv --mode $(MODE) --temp $(TEMP) --chop $(CHOP) --trim $(TRIM)
 
 # Chopped readings for every DROP, with the EMF after a toggle and switched at once
 chop-costs: etf gds

@@ -3,32 +3,60 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
-from menta import model, reading
+import numpy as np
+
+from menta import blocks, law, model, temperature_bench
 from menta.blocks import ROOT
 from menta.measure import MeasureError
 from menta.reading import ModelError
 
-TRIM_LSB = 1 / 64           # kelvin
+LSB_K    = 1 / 64           # temperature and trim
 TRIM_MIN = -512
 TRIM_MAX = 511
 
 
-def law_temperature(phase):
-    """Celsius of a reading by the exact inverse of the law."""
-    return reading.temperature(phase)
+def model_counts(out, chop, mode):
+    """Counts of the model loop's conversions in one state and mode, from the model bench's log."""
+    name = "chopped.log" if chop else "nominal.log"
+    logs = sorted(Path(out).glob(f"spec/model/*/{name}"))
+    if not logs:
+        raise ModelError(f"the model bench wrote no {name} under {out}")
+    text = logs[-1].read_text(errors="replace")
+    counts = [int(count) for count in re.findall(rf"(?m)^conversion model\s+{mode} \d+ (\d+)\s*$", text)]
+    if not counts:
+        raise ModelError(f"{logs[-1]}: no {mode} conversion of the model loop")
+    return counts
 
 
-def kelvin(rms_deg, celsius):
-    """An rms in degrees as kelvin, through the law's slope at that temperature."""
-    return rms_deg / reading.slope(celsius)
+def rtl_temperatures(counts, osr, chop, trim, folder):
+    """menta_temperature's outputs in 1/64 K for the counts, each checked against the law's fixed point."""
+    table = law.build_table()
+    rows = [(temperature_bench.CONVERT, count, osr, chop, trim,
+             law.fixed_temperature(table, count, osr, chop, trim), tag)
+            for tag, count in enumerate(counts, start=1)]
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vectors = folder / "conv_vectors.txt"
+    temperature_bench.write_vectors(vectors, rows)
+    sources = [str(blocks.ROOT / source) for source in temperature_bench.VECTOR_SOURCES]
+    figures, results, _ = temperature_bench.run_bench(
+        folder, "conv_temperature", temperature_bench.VECTOR_TOP, sources,
+        temperature_bench.VECTOR_NAMES, [f"+vectors={vectors}"])
+    if figures["failures"] != 0:
+        raise ModelError(f"menta_temperature differs from the law's fixed point on {figures['failures']} "
+                         f"counts; see {folder / 'conv_temperature.log'}")
+    if sorted(results) != list(range(1, len(counts) + 1)):
+        raise ModelError(f"menta_temperature gave {len(results)} results for {len(counts)} counts")
+    return [results[tag] for tag in range(1, len(counts) + 1)]
 
 
-def trim_kelvin(trim):
+def check_trim(trim):
     if isinstance(trim, bool) or not isinstance(trim, int) or not TRIM_MIN <= trim <= TRIM_MAX:
         raise ModelError(f"TRIM must be an integer from {TRIM_MIN} to {TRIM_MAX} (1/64 K), not {trim!r}")
-    return trim * TRIM_LSB
 
 
 def conv(mode, celsius, chop=0, trim=0):
@@ -39,16 +67,20 @@ def conv(mode, celsius, chop=0, trim=0):
         raise ModelError("TEMP must lie within -40 to 125 C")
     if chop not in (0, 1):
         raise ModelError("CHOP must be 0 or 1")
-    offset = trim_kelvin(trim)
+    check_trim(trim)
     prefix = "chopped_" if chop else ""
 
     corner = model.nearest_corner(celsius, model.limits_corners())
-    print(f"conv: model bench at {corner}, ETF at {celsius:g} C, about 3 minutes on two cores", flush=True)
-    corner, values = model.bench_at(celsius, ROOT / "build" / "conv",
+    print(f"conv: model bench at {corner}, ETF at {celsius:g} C, then menta_temperature in Icarus, "
+          f"about 3 minutes on two cores", flush=True)
+    out = ROOT / "build" / "conv"
+    corner, values = model.bench_at(celsius, out,
                                     (f"{prefix}{mode}_phase_deg", f"{prefix}{mode}_rms_deg", "precise_phase_deg"))
     phase = values[f"{prefix}{mode}_phase_deg"]
     rms = values[f"{prefix}{mode}_rms_deg"]
-    law = law_temperature(phase)
+    codes = np.array(rtl_temperatures(model_counts(out, chop, mode), model.OSR[mode], chop, trim,
+                                      out / "temperature"))
+    kelvins = codes * LSB_K
 
     print(f"corner = {corner}")
     print(f"tetf_c = {celsius:g}")
@@ -57,10 +89,11 @@ def conv(mode, celsius, chop=0, trim=0):
     if chop:
         print(f"drop = {model.DROP}")
     print(f"trim = {trim}")
+    print(f"conversions = {len(codes)}")
     print(f"phase_deg = {phase:.4f}")
-    print(f"temperature_c = {law + offset:.3f}")
+    print(f"temperature_c = {kelvins.mean():.3f}")
     print(f"rms_deg = {rms:.4f}")
-    print(f"rms_k = {kelvin(rms, law):.4f}")
+    print(f"rms_k = {kelvins.std():.4f}")
 
 
 def main(argv=None):
@@ -72,7 +105,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         conv(arguments.mode, arguments.temp, arguments.chop, arguments.trim)
-    except (ModelError, MeasureError) as error:
+    except (ModelError, MeasureError, law.LawError, temperature_bench.BenchError) as error:
         print(f"conv: error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -32,12 +32,15 @@ def sinusoid(phase_deg, amplitude=80e-6, dc=0.0):
     return row
 
 
-def fake_signoff(tmp_path, monkeypatch, text):
-    """A sign-off command that writes one model log with the given text."""
+def fake_signoff(tmp_path, monkeypatch, text, logs=()):
+    """A sign-off command that writes one model log with the given text, and other logs beside it."""
     script = tmp_path / "signoff"
-    script.write_text("#!/bin/sh\n"
-                      "while [ \"$1\" != \"--out\" ]; do shift; done\n"
-                      "mkdir -p \"$2/spec/model/c\"\n"
-                      f"cat > \"$2/spec/model/c/command.log\" <<'END'\n{text}END\n")
+    lines = ["#!/bin/sh",
+             "while [ \"$1\" != \"--out\" ]; do shift; done",
+             "mkdir -p \"$2/spec/model/c\"",
+             f"cat > \"$2/spec/model/c/command.log\" <<'END'\n{text}END"]
+    for name, body in dict(logs).items():
+        lines.append(f"cat > \"$2/spec/model/c/{name}\" <<'END'\n{body}END")
+    script.write_text("\n".join(lines) + "\n")
     script.chmod(0o755)
     monkeypatch.setenv("SIGNOFF", str(script))
