@@ -7,8 +7,9 @@ driver switches the heater of an electrothermal filter (ETF) at 85 kHz, and
 the readout turns the phase of the thermopile signal into a bitstream through
 a first-order, single-bit phase-domain sigma-delta modulator. A sinc-squared
 decimator turns the bitstream into a 25-bit count at an oversampling ratio of
-64 (fast mode) or 4096 (precise mode). The ETF phase grows with temperature
-as T^0.9, about 0.23 degree per kelvin at 27 C.
+64 (fast mode) or 4096 (precise mode), and menta_temperature turns each count
+into a temperature in Celsius. The ETF phase grows with temperature as T^0.9,
+about 0.23 degree per kelvin at 27 C.
 
 ```
             vdd_ext --2 ohm--1 nH--+-------------------- vdd (readout and driver)
@@ -23,6 +24,8 @@ as T^0.9, about 0.23 degree per kelvin at 27 C.
              +------------------------- chop --+    bit
              |                                      v
              +-------------------------------- [menta_decimator] --> count, valid
+                                                          |
+                                           trim --> [menta_temperature] --> temperature
 ```
 
 A folded-cascode transconductor with a large pfet_01v8_lvt input pair and
@@ -61,6 +64,8 @@ menta_readout only connects them.
 | menta_refsel | vdd vss ref_lo ref_hi q chop bit ck ckb | kit standard cells, bit = q XOR chop selects the chopper clock |
 | menta_readout | vdd vss en rst chop drive ref_lo ref_hi strobe phi1 phi2 tp tn heat bit | top level |
 | menta_decimator | strobe rst_n osr_sel chop_en bit_in count valid ready chop | sinc-squared decimator and chop sequencer in SystemVerilog (rtl/) |
+| menta_temperature | strobe rst_n count valid ready osr_sel chop_en trim temperature temperature_valid | count to temperature by the segment table of rtl/menta_law_pkg.sv, with the trim added |
+| menta_logic | strobe rst_n osr_sel chop_en bit_in trim count valid ready chop temperature temperature_valid | the decimator and menta_temperature, the design that the flow builds |
 
 ## 2 Pins
 
@@ -107,8 +112,25 @@ out of the sums, so F = N (N - 2 DROP).
 The readout's chop pin is driven from the decimator's chop output. chop_en
 should be high in precise mode and low in fast mode (section 6.1). At a
 toggle edge bit_in must still carry the old chop when it is sampled, so the
-flow of section 9 checks hold with bit_in changing right at the falling edge
+flow of section 9.3 checks hold with bit_in changing right at the falling edge
 of strobe, and the readout's XOR adds its own delay on top.
+
+menta_logic (rtl/menta_logic.sv) contains the decimator and
+menta_temperature and adds the ports below. menta_temperature acts on the
+falling edge of strobe, as the decimator does.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| trim | input | 10 | signed offset added after the law, 1/64 K per LSB (-8 to +7.98 K), taken at the start of each conversion |
+| temperature | output | 16 | signed temperature in Celsius, 1/64 K per LSB, held until the next conversion ends |
+| temperature_valid | output | 1 | high from the end of the first conversion of a valid count, low while valid is low |
+
+A conversion starts at the falling edge of strobe at which ready and valid
+are both high, and it latches count, osr_sel, chop_en and trim there. It
+ends 21 strobe periods later, when temperature and temperature_valid are
+written together. Whenever valid is low, a conversion in progress is
+abandoned and temperature_valid falls, so a change of osr_sel or chop_en
+never yields a temperature of a count taken in the other mode.
 
 The first output after a restart covers only half of the triangular window,
 so valid stays low on it. A conversion therefore takes 2N strobe periods
@@ -128,7 +150,7 @@ section 4 are the ends of these ranges.
 | heater | about 1.6 kohm, 1.0 mW at 1.8 V |
 | thermopile | 5 kohm, 160 uVpp at 1 mW and 27 C |
 | package supply | 2 ohm and 1 nH shared with the heater |
-| decimator clock | strobe, timed at up to 10 MHz by the flow of section 9 |
+| decimator clock | strobe, timed at up to 10 MHz by the flow of section 9.3 |
 
 ## 4 Electrical Characteristics
 
@@ -139,7 +161,7 @@ In the source column, "extracted" means a transistor bench in ngspice with
 the drawn transconductor, chopper and integrating capacitor extracted and the
 other blocks as schematics, "model" the real-number model with parameters
 from block simulations of the same netlists at the same corner, and "RTL"
-and "flow" the decimator in Icarus and after the stock OpenROAD flow. Each
+and "flow" the logic in Icarus and menta_logic after the stock OpenROAD flow. Each
 figure is the worst over the corners or samples that its row names. The
 transconductor noise is a .noise estimate, because ngspice has no periodic
 noise analysis.
@@ -189,8 +211,12 @@ noise analysis.
 | Known answer | 75 degree sinusoid, density 0.45 | 0.4422 to 0.4578 | 0.4531 | tt | extracted, known_answer |
 | Decimator bench | valid counts against a direct sum of the selects, chopped and straight, full scale at both ratios, DROP 2, 0 and 4 | 0 failures | 0 in 129 valid counts | | RTL, decimator |
 | Decimator reset | outputs X or Z after reset, chop included | 0 | 0 in 33,658 samples | | RTL, decimator |
-| Decimator layout | routing and antenna violations | 0 | 0 | | flow |
-| Decimator slack | slow and fast Liberty, 5% derate | at least 0 ns | 1.05 ns, 0.19 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
+| Temperature bench | every temperature against the law's fixed point, both ratios, chopped and straight, trim at its ends and zero | 0 failures | 0 in 6,792 counts | | RTL, temperature |
+| Temperature law, N = 4096 | RTL less the exact temperature of the count, ideal reading, -40 to 125 C | at most 0.02 K | 0.0104 K | | RTL, temperature |
+| Temperature law, N = 64 | the same | at most 0.05 K | 0.0101 K | | RTL, temperature |
+| Temperature reset | outputs of menta_logic X or Z after reset | 0 | 0 in 34,002 samples | | RTL, temperature |
+| Logic layout | menta_logic, routing and antenna violations | 0 | 0 | | flow |
+| Logic slack | menta_logic, slow and fast Liberty, 5% derate | at least 0 ns | 1.005 ns, 0.181 ns | ss_100C_1v60, ff_n40C_1v95 | flow |
 
 One row is missed and stays open in signoff/pending. The integrator leaks
 with a time constant of 3.98 to 4.65 ms, because the chopper swaps the
@@ -227,10 +253,10 @@ reading is
 which equals phi at 45, 78.75 and 112.5 degrees and bends by up to 1.6
 degrees in between (+1.6 near 59 and -1.6 near 99 degrees). The heater's
 square-wave drive adds odd harmonics to the EMF, which move the reading
-further. Both belong to the sensor and the loop law, not to the circuit. A
-digital linearisation after the decimator, which this IP does not contain,
-must remove them together with the T^0.9 law. The readout error of section 4
-is taken against an ideal loop fed the same EMF, so neither enters it.
+further. Both belong to the sensor and the loop law, not to the circuit.
+menta_temperature removes them together with the T^0.9 law (section 9.2).
+The readout error of section 4 is taken against an ideal loop fed the same
+EMF, so neither enters it.
 
 ![Sine non-linearity](img/nonlinearity.png)
 
@@ -353,6 +379,24 @@ sets a floor of about 0.063 degree rms there in precise mode.
 
 ![Resolution against OSR](img/resolution.png)
 
+The table below gives the same rms in kelvin, divided by the slope of the
+law at each temperature (0.199 to 0.232 degree per kelvin), from the
+unchopped readings of the sweep of section 6 (doc/model_sweep.csv, model).
+
+| Temperature | Corner | Slope | rms, OSR 4096 | rms, OSR 64 |
+|---|---|---|---|---|
+| -40 C | ss_cold | 0.205 deg/K | 0.25 K | 1.64 K |
+| 0 C | tt | 0.199 deg/K | 0.24 K | 1.62 K |
+| 27 C | tt | 0.200 deg/K | 0.27 K | 1.79 K |
+| 75 C | tt | 0.209 deg/K | 0.32 K | 2.14 K |
+| 125 C | ss_hot | 0.232 deg/K | 0.53 K | 3.56 K |
+
+Chopped, the precise rms at the four corners is that of section 6.1 (0.043
+to 0.103 degree). `make conv` prints the rms of the temperatures that
+menta_temperature gives for the model's own counts: at 125 C and ss_hot in
+precise mode 0.529 K unchopped (0.1232 degree) and 0.443 K chopped (0.1035
+degree), over 32 conversions each.
+
 ## 8 Power
 
 The supply power of the readout, heater excluded, is measured over the 128
@@ -373,7 +417,9 @@ proportional to absolute temperature over a resistor that is at its low
 corner there, and the supply is 10% higher. The heater power follows vdd^2 /
 (2 R) through the driver.
 
-## 9 Decimator
+## 9 Logic
+
+### 9.1 Decimator
 
 menta_decimator is sinc-squared: two 25-bit integrators at the strobe rate
 and two combs at the output rate, with the output c = N^2 for an all-ones
@@ -392,24 +438,78 @@ decimator's own DROP and with DROP = 0 and 4, together with a separate Icarus
 test that holds and releases reset with chop_en low and high and counts
 outputs, chop included, that are X or Z.
 
-The decimator is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
-`make flow` (flow/config.mk and flow/menta_decimator.sdc), with the slow
+### 9.2 Temperature Conversion
+
+menta_temperature removes the loop's sine law, the drive's odd harmonics as
+the bench ETF passes them, and the ETF's T^0.9 law in one step. The law is
+the ideal loop's reading of the bench ETF from -55 to 150 C (menta/reading.py),
+inverted. The count is first scaled to a density x of 24 bits, by a shift at
+N = 64 and by the reciprocal of (N - 2 DROP) / N in chopped mode, and x is
+clamped to the densities of -55 and 150 C. The top six bits of x then select
+one of 64 segments, of which 42 are reached, and a straight line in the
+remaining 18 bits gives the temperature in 2^-6 of 1/64 K. It is rounded to
+1/64 K and the trim is added. One shift-and-add multiplier, two bits a
+strobe period, serves both the scaling and the line, so a conversion takes
+21 periods, well inside the 64 periods between counts at N = 64.
+
+The segment table is written by `make law` (python3 -m menta.law) as
+rtl/menta_law_pkg.sv, and pytest rebuilds it and compares it with the
+committed file. The generator fits each segment by reweighted least squares
+and takes the smallest table whose error before the output rounding stays
+within 0.004 K at every density code and whose codes never fall as the
+density rises (doc/notes/94). Quadratic and cubic tables are smaller, but
+the quadratic one of 11 segments lets codes fall at 60 densities and the
+cubic one needs 44 periods, so the straight line is used.
+
+The `temperature` bench (menta/temperature_bench.py) compares every
+temperature bit-exactly with the numpy model of the same fixed point
+(law.fixed_temperature), over 6,792 counts in the four modes, with trim at
+-512, 0, 511 and at random, counts at 0, at full scale and on both sides of
+every segment edge and clamp, and with conversions abandoned by a change of
+mode at the start edge and by valid falling midway. A short run of
+menta_logic on a pulse-density bitstream checks 24 temperatures against the
+law of the counts that the decimator itself gave, and a reset test counts X
+or Z on every output of menta_logic. The law's error is the RTL's
+temperature less the exact temperature of the count it was given, for the
+ideal reading of the bench ETF from -40 to 125 C in steps of a third of a
+kelvin, which fall between the output's 1/64 K steps. The figures below come
+from `signoff sim signoff/menta.toml temperature` (RTL in Icarus).
+
+| Figure | Limit | Value |
+|---|---|---|
+| failures, vectors and menta_logic | 0 | 0 in 6,792 counts and 24 results |
+| law error, N = 4096 (temperature_law_fine) | at most 0.02 K | 0.0104 K |
+| law error, N = 64 (temperature_law_coarse) | at most 0.05 K | 0.0101 K |
+| unknown outputs after reset (temperature_reset) | 0 | 0 in 34,002 samples |
+| RTL temperature less the true temperature, N = 64 | | 0.052 K |
+
+The last line adds the count's own rounding to the law's error. At N = 64 a
+count is 0.071 to 0.088 K, so half a count, the output rounding and the law
+together reach 0.052 K. At N = 4096 the count's rounding is below 1e-5 K.
+
+### 9.3 Flow
+
+menta_logic is taken through the stock OpenROAD flow for sky130_fd_sc_hd by
+`make flow` (flow/config.mk and flow/menta_logic.sdc), with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty corners both repaired and a
 5% early and late derate. strobe is timed at 100 ns, over a hundred times
 faster than the readout's 85 kHz. Inputs are timed from the rising edge of
 strobe to the falling edge that samples them, as the comparator drives
-bit_in. Hold at bit_in is also checked with bit_in changing right at the
-falling edge, as a toggle of chop makes it through the readout, and the flow
-adds hold buffers on that path. The results below come from the flow bench
-of the CI run of section 4.
+bit_in, and trim is timed as osr_sel. Hold at bit_in is also checked with
+bit_in changing right at the falling edge, as a toggle of chop makes it
+through the readout, and the flow adds hold buffers on that path. Yosys
+reads the segment table as a 5,376-bit ROM, which the flow's guard against
+RAMs of flip-flops would refuse, so the guard is raised to 8,192 bits
+(doc/notes/96). The results below come from the flow bench
+(`python3 -m menta.flow_bench build/flow`).
 
 | Figure | Value |
 |---|---|
-| cells after synthesis | 999, of which 143 flip-flops |
-| design area | 11,805 um2 at 52% utilisation |
+| logic cells | 2,836 |
+| logic cell area | 25,691 um2, design area 26,562 um2 at 49% utilisation |
 | routing DRC and antenna violations | 0 |
-| worst slack, ss_100C_1v60 | +1.05 ns (hold), setup +9.17 ns |
-| worst slack, ff_n40C_1v95 | +0.19 ns (hold), setup +23.98 ns |
+| worst slack, ss_100C_1v60 | +1.005 ns (hold), setup +6.048 ns |
+| worst slack, ff_n40C_1v95 | +0.181 ns (hold), setup +23.36 ns |
 
 The slack is read with one Liberty corner loaded at a time, from the final
 database and the flow's own parasitics (flow/corner_sta.tcl). The flow
