@@ -373,10 +373,10 @@ from their layouts with the other blocks as schematics.
 
 The plan's sections on system-level chopping, the temperature output and the
 drawn readout were reviewed before any design work on them. The fixes below
-are in the plan. System-level chopping is built, and C1 to C4, C7 and C8 name
-the rows and tests that cover them. The temperature output and the drawn
-readout are not built yet, so C5 and C6 name the row or run that is planned
-to cover them, and both parts stay listed in signoff/pending. Figures of the
+are in the plan. System-level chopping and the temperature output are built,
+and C1 to C5, C7 and C8 name the rows and tests that cover them. The drawn
+readout is not built yet, so C6 names the run that is planned to cover it,
+and it stays listed in signoff/pending. Figures of the
 chopped mode come from the model bench and the loop bench at the corner
 named, with the drawn core extracted and the other blocks as schematics.
 
@@ -436,14 +436,19 @@ named, with the drawn core extracted and the other blocks as schematics.
      - moderate
      - Normalise by N(N - 2K).
      - Row decimator_bench checks every full-scale chopped count against
-       N(N - 2 DROP). The bit-exact temperature bench is planned with the
-       temperature output.
+       N(N - 2 DROP). menta_temperature scales a chopped count by the
+       reciprocal of (N - 2 DROP) / N, and row temperature_bench checks it
+       bit-exactly against the numpy model in both modes at both ratios.
    * - C5
      - One count at N = 64 is 0.0165 degree (0.07 to 0.08 K), so a 0.02 K
        law limit over both ratios can never pass.
      - moderate
      - 0.02 K at N = 4096 and 0.05 K at N = 64.
-     - Planned: the law rows of the temperature bench, one per ratio.
+     - Rows temperature_law_fine (at most 0.02 K, 0.0104 K) and
+       temperature_law_coarse (at most 0.05 K, 0.0101 K), the RTL's
+       temperature less the exact temperature of the count it was given.
+       With the count's own rounding the RTL lies within 0.052 K of the
+       true temperature at N = 64, printed as quantised_error_coarse_k.
    * - C6
      - LVS refuses ideal elements, and ip/menta_readout.spice holds the
        inter-block wire capacitors. With the top listed alone its schematic
