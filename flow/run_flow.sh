@@ -12,9 +12,13 @@ work=$(mkdir -p "${1:-$root/build/flow}" && cd "${1:-$root/build/flow}" && pwd)
 # Yosys's abc needs a writable TMPDIR
 export TMPDIR=/tmp
 
-# Stock flow, from a clean folder so that no report is left from an older run
+# Stock flow, from a clean folder so that no report is left from an older run.
+# The flags of an outer make (make test runs pytest and signoff with -j2)
+# would reach the flow's own make and run its steps out of order, so they
+# are cleared.
 cd "$work"
 rm -rf logs objects reports results sta
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" MENTA_ROOT="$root" finish
 
