@@ -101,14 +101,17 @@ conv: etf gds
 
 # Chopped readings for every DROP, with the EMF after a toggle and switched at once
 chop-costs: etf gds
+	@echo "chop-costs: model bench at $(CORNER) with every DROP from 0 to 4"
 	$(SIGNOFF) sim signoff/menta.toml model --corner $(CORNER) --samples 0 --at costs=1
 
 # Model over -40 to 125 C and the datasheet plots, outside CI
 datasheet: etf gds
+	@echo "datasheet: model bench at eight temperatures from -40 to 125 C, two at a time"
 	$(PY) -m menta.datasheet sweep
 
 # Offset share against offset at ss_hot, chopped and unchopped, outside CI
 datasheet-offsets: etf gds
+	@echo "datasheet-offsets: model bench at ss_hot, then the model for each offset"
 	$(PY) -m menta.datasheet offsets
 
 # ---------------------------------------------------------------------------
@@ -117,6 +120,7 @@ datasheet-offsets: etf gds
 CROSSED := ff_cold_hv,ff_hot_lv,ss_cold_hv,sf_cold,sf_hot,fs_cold,fs_hot,ss_cold_rc_low,ss_hot_rc_low,ff_cold_rc_high,ff_hot_rc_high
 
 crossed: etf gds
+	@echo "crossed: ten block benches at eleven crossed corners, four at a time"
 	$(SIGNOFF) sim benches/crossed.toml startup gm_op bias_op boost cmfb kickback comparator_op refsel \
 	  chopper_charge chopper_switch --corner $(CROSSED) --samples 0 -j 4 --out build/crossed
 
@@ -124,6 +128,7 @@ crossed: etf gds
 # menta_logic through the stock sky130_fd_sc_hd flow
 # ---------------------------------------------------------------------------
 flow: setup
+	@echo "flow: menta_logic through the stock sky130_fd_sc_hd flow on two cores, about 16 minutes"
 	$(PY) -m menta.flow_bench build/flow
 
 # ---------------------------------------------------------------------------
