@@ -85,7 +85,7 @@ offset: setup gds
 	$(SIGNOFF) sim signoff/menta.toml comparator_offset --corner tt --samples 30
 
 model: etf gds
-	@echo "model: block benches and the real-number model at $(CORNER), about 5 minutes"
+	@echo "model: block benches and the real-number model at $(CORNER), about 3 minutes on two cores"
 	$(SIGNOFF) sim signoff/menta.toml model --corner $(CORNER) --samples 0
 
 # ---------------------------------------------------------------------------

@@ -19,7 +19,7 @@ cells.
 ## 1 Results
 
 The specification's binding rows are listed below as run by `signoff run
-signoff/menta.toml` in CI on a fresh clone of commit 50e3dce, at the four
+signoff/menta.toml` in CI on a fresh clone of commit 7234aa1, at the four
 corners tt, ss_cold, ss_hot and ff_hot. The transistor figures come from
 ngspice with the drawn transconductor, chopper and integrating capacitor
 extracted and the other blocks as schematics. The model figures come from the
@@ -49,12 +49,14 @@ The signed loop error is +0.19, +0.25, +0.17 and +0.14 degree at tt,
 ss_cold, ss_hot and ff_hot, a spread of 0.11 degree, inside the stretch goal
 of 0.2. The readout takes 0.285 mW at tt and at most 0.531 mW, at ff_hot.
 The start-up figure is the worse of two cases, the enable rising with the
-supply and the enable raised by a logic pin after it. The four planted
+supply and the enable raised by a logic pin after it. The five planted
 faults are caught: a missing start-up device in menta_bias (bias_startup,
 caught at tt, ss_cold and ss_hot), an input pair of menta_gm whose width lost
 two decimal places (precise_resolution), a missing contact in the drawn
-transconductor (its LVS in signoff/menta_core.toml) and a first comb stage
-of the decimator that a change of osr_sel does not clear (decimator_bench).
+transconductor (its LVS in signoff/menta_core.toml), a first comb stage
+of the decimator that a change of osr_sel does not clear (decimator_bench)
+and a segment of menta_temperature's table taken one bit place too low
+(temperature_law_fine).
 The drawn core's own configuration, signoff/menta_core.toml, signs off
 (SIGNOFF PASS). The design review's own rows (headroom of every block, the
 stability of each feedback loop, offsets, kickback, delays and the start of
@@ -168,7 +170,20 @@ make test    # pytest, and signoff run on every configuration in signoff/ beside
 
 `make` ends with `signoff sim` of the loop bench at tt, which prints the
 loop's figures, the model's agreement and the step check, and exits 0 once
-that bench's rows are met there.
+that bench's rows are met there. That run is one ngspice simulation of the
+whole readout, and it prints nothing until it ends.
+
+The times below come from this project's eight-core machine. `make conv` was
+timed on its own (2.5 minutes, 4.4 minutes of CPU). The `make` figure is the
+loop run at tt in the CI run of section 1 (1,120 to 1,200 s of ngspice with
+every core busy), its model step and about a minute of set-up. `make test` is
+that CI run, whose CPU time of 408 minutes gives the one-core figure.
+
+| Command | One core | Eight cores |
+|---|---|---|
+| `make` | about 20 minutes | about 20 minutes, one simulation |
+| `make conv MODE=precise TEMP=125` | about 4.5 minutes | 2.5 minutes |
+| `make test` | about 6.8 hours | 55 minutes |
 
 The Python packages named by the specification (numpy, scipy, gdstk and
 pytest) are all served by the package registry and are installed into
@@ -229,20 +244,18 @@ a DC part of the EMF into a phase error. In the straight state 2 mV more DC
 moves the reading by -0.243 degree at ff_hot, more than the 0.1 degree
 per mV that the design review allows, and chopping brings that to
 -0.020 degree for the mean of both states (section 1). Fast mode runs
-unchopped, so the case stays listed for it. The temperature output and the
-drawing of the remaining blocks are planned and listed there too. The crossed
+unchopped, so the case stays listed for it. The drawing of the remaining
+blocks is planned and listed there too. The crossed
 corners are in doc/crossed_corners.md. Every crossing met every row there,
 on the design before the input chop's XOR gates, and they were not rerun.
 
-CI took 4,229 s on eight cores in a fresh clone of commit 50e3dce (4,017 s
-for signoff/menta.toml and 32 s for signoff/menta_core.toml, which `make
-test` prints), over the 60 minutes that CI is allowed and the specification's
-aim of 30 minutes. Fourteen whole-circuit runs of the extracted core (four
-corners, three mismatch samples at tt, three at ss_hot, the known answer and
-three chop cases at ff_hot) fill the eight cores twice. The first seven ran
-beside two other simulations of the same deck for their first 28 minutes and
-took 1,800 to 1,870 s of CPU each, the second seven 1,226 to 1,272 s, where
-the same runs took 804 to 1,052 s before the 0.1 ns steps at each decision
-(doc/notes/83). Looser tolerances and a shorter warm-up are kept, and trap
+CI took 3,300 s on eight cores in a fresh clone of commit 7234aa1 (3,240 s
+for signoff/menta.toml and 24 s for signoff/menta_core.toml, which `make
+test` prints), within the 60 minutes that CI is allowed and over the
+specification's aim of 30 minutes. Fourteen whole-circuit runs of the
+extracted core (four corners, three mismatch samples at tt, three at ss_hot,
+the known answer and three chop cases at ff_hot) fill the eight cores twice,
+at 1,120 to 1,200 s each, beside the flow of menta_logic on two cores for 16
+minutes. Looser tolerances and a shorter warm-up are kept, and trap
 integration, a looser chgtol, KLU and a longer maximum time step were tried
 and dropped (doc/notes/01).

@@ -155,7 +155,7 @@ section 4 are the ends of these ranges.
 ## 4 Electrical Characteristics
 
 The figures below come from `signoff run signoff/menta.toml` in CI on a
-fresh clone of commit 50e3dce, at the four corners tt (1.80 V, 27 C),
+fresh clone of commit 7234aa1, at the four corners tt (1.80 V, 27 C),
 ss_cold (1.62 V, -40 C), ss_hot (1.62 V, 125 C) and ff_hot (1.98 V, 125 C).
 In the source column, "extracted" means a transistor bench in ngspice with
 the drawn transconductor, chopper and integrating capacitor extracted and the
@@ -473,7 +473,7 @@ or Z on every output of menta_logic. The law's error is the RTL's
 temperature less the exact temperature of the count it was given, for the
 ideal reading of the bench ETF from -40 to 125 C in steps of a third of a
 kelvin, which fall between the output's 1/64 K steps. The figures below come
-from `signoff sim signoff/menta.toml temperature` (RTL in Icarus).
+from the `temperature` bench (RTL in Icarus) of the CI run of section 4.
 
 | Figure | Limit | Value |
 |---|---|---|
@@ -500,8 +500,8 @@ bit_in changing right at the falling edge, as a toggle of chop makes it
 through the readout, and the flow adds hold buffers on that path. Yosys
 reads the segment table as a 5,376-bit ROM, which the flow's guard against
 RAMs of flip-flops would refuse, so the guard is raised to 8,192 bits
-(doc/notes/96). The results below come from the flow bench
-(`python3 -m menta.flow_bench build/flow`).
+(doc/notes/96). The results below come from the flow bench of the CI run of
+section 4, which took 16 minutes on two cores.
 
 | Figure | Value |
 |---|---|
