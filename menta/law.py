@@ -155,6 +155,16 @@ def law_accumulator(table, x):
     return horner(np.array(table.coefficients, dtype=np.int64), table.segment_bits, table.order, x)
 
 
+def position(table, count, osr, chopped):
+    """Density * 2^24 of a count before the clamp (steps 1 to 3)."""
+    scaled = int(count) << FAST_SHIFT if osr == 64 else int(count)
+    if not chopped:
+        factor = 1 << table.reciprocal_bits
+    else:
+        factor = table.reciprocal_coarse if osr == 64 else table.reciprocal_fine
+    return (scaled * factor) >> table.reciprocal_bits
+
+
 def fixed_temperature(table, count, osr, chopped, trim):
     """Temperature in 1/64 K of a count, step for step as the RTL."""
     if chopped not in (0, 1):
@@ -165,14 +175,7 @@ def fixed_temperature(table, count, osr, chopped, trim):
     if not isinstance(trim, (int, np.integer)) or not TRIM_LOW <= trim <= TRIM_HIGH:
         raise LawError(f"trim {trim!r} outside {TRIM_LOW} to {TRIM_HIGH}")
 
-    scaled = int(count) << FAST_SHIFT if osr == 64 else int(count)
-    if not chopped:
-        factor = 1 << table.reciprocal_bits
-    else:
-        factor = table.reciprocal_coarse if osr == 64 else table.reciprocal_fine
-    x = (scaled * factor) >> table.reciprocal_bits
-
-    acc = int(law_accumulator(table, [x])[0])
+    acc = int(law_accumulator(table, [position(table, count, osr, chopped)])[0])
     t = (acc + (1 << (table.fraction_bits - 1))) >> table.fraction_bits
 
     word = 1 << TEMPERATURE_BITS
@@ -277,6 +280,7 @@ class Candidate:
         return self.fraction_bits > 0 and self.error <= BUDGET
 
 
+@functools.lru_cache(maxsize=None)
 def candidate(order, segment_bits):
     """Smallest F that meets the budget on the search grid, for one order and segment count."""
     x_low, x_high = x_range()
@@ -320,9 +324,13 @@ def accepted(row):
 
 @functools.lru_cache(maxsize=None)
 def accepted_at(order, segment_bits):
-    row = candidate(order, segment_bits)
-    table = table_of(row)
+    table = table_at(order, segment_bits)
     return law_error(table) <= BUDGET and monotonic(table)
+
+
+@functools.lru_cache(maxsize=None)
+def table_at(order, segment_bits):
+    return table_of(candidate(order, segment_bits))
 
 
 def conversion_periods(order, segment_bits):
@@ -378,7 +386,7 @@ def build_table():
                      key=lambda row: (rom_bits(row), row.order, row.fraction_bits))
     for row in passing:
         if accepted(row):
-            return table_of(row)
+            return table_at(row.order, row.segment_bits)
     raise LawError(f"no table of order {ORDERS[-1]} or less with {1 << SEGMENT_BITS[-1]} segments "
                    f"or fewer meets {BUDGET} K")
 

@@ -58,18 +58,9 @@ def mode_name(osr, chopped):
 # ---------------------------------------------------------------------------
 # Vectors
 # ---------------------------------------------------------------------------
-def position(table, count, osr, chopped):
-    """Normalised density * 2^24 of a count, before the clamp."""
-    scaled = count << 12 if osr == 64 else count
-    if not chopped:
-        reciprocal = 1 << 20
-    else:
-        reciprocal = table.reciprocal_coarse if osr == 64 else table.reciprocal_fine
-    return (scaled * reciprocal) >> 20
-
-
 def first_count_at(table, target, osr, chopped, full):
     """Smallest count whose position reaches target (full + 1 if none does)."""
+    position = load_law().position
     low, high = 0, full + 1
     while low < high:
         middle = (low + high) // 2

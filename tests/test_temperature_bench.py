@@ -7,6 +7,7 @@ from types import SimpleNamespace
 
 import pytest
 
+from menta import law
 from menta import temperature_bench as bench
 from menta.temperature_bench import (BenchError, LOGIC_NAMES, LOGIC_TOP, RESET_NAMES, RESET_TOP,
                                      VECTOR_NAMES, VECTOR_TOP, parse_log)
@@ -30,8 +31,8 @@ def parse_vector(text):
 
 # A law whose temperature is the count plus the trim, on a table whose
 # positions are easy to work out by hand
-TABLE = SimpleNamespace(reciprocal_coarse=1118481, reciprocal_fine=1049601, x_low=3364987,
-                        x_high=14111527, segment_bits=3)
+TABLE = SimpleNamespace(reciprocal_bits=20, reciprocal_coarse=1118481, reciprocal_fine=1049601,
+                        x_low=3364987, x_high=14111527, segment_bits=3)
 
 
 def linear_law():
@@ -201,18 +202,18 @@ def test_summary_known_answer():
 # ---------------------------------------------------------------------------
 
 def test_position_known_answer():
-    assert bench.position(TABLE, 12345, 4096, 0) == 12345
-    assert bench.position(TABLE, 100, 64, 0) == 100 << 12
-    assert bench.position(TABLE, 3840, 64, 1) == (3840 * 4096 * 1118481) >> 20
-    assert bench.position(TABLE, 3840, 64, 1) == 2 ** 24 - 1
-    assert bench.position(TABLE, 4096 * 4092, 4096, 1) == (4096 * 4092 * 1049601) >> 20
+    assert law.position(TABLE, 12345, 4096, 0) == 12345
+    assert law.position(TABLE, 100, 64, 0) == 100 << 12
+    assert law.position(TABLE, 3840, 64, 1) == (3840 * 4096 * 1118481) >> 20
+    assert law.position(TABLE, 3840, 64, 1) == 2 ** 24 - 1
+    assert law.position(TABLE, 4096 * 4092, 4096, 1) == (4096 * 4092 * 1049601) >> 20
 
 
 def test_first_count_at_a_boundary():
     full = 4096 * 4096
     assert bench.first_count_at(TABLE, 1 << 21, 4096, 0, full) == 1 << 21
     first = bench.first_count_at(TABLE, 1 << 21, 64, 1, 3840)
-    assert bench.position(TABLE, first, 64, 1) >= 1 << 21 > bench.position(TABLE, first - 1, 64, 1)
+    assert law.position(TABLE, first, 64, 1) >= 1 << 21 > law.position(TABLE, first - 1, 64, 1)
     assert bench.first_count_at(TABLE, 2 ** 25, 64, 0, 4096) == 4097
 
 
