@@ -9,7 +9,7 @@ set cells 0
 set area  0.0
 set block [ord::get_db_block]
 set units [$block getDbUnitsPerMicron]
-foreach inst [[ord::get_db_block] getInsts] {
+foreach inst [$block getInsts] {
     set master [$inst getMaster]
     if {[$master getType] ne "CORE" || [$master isFiller]} {
         continue
