@@ -14,9 +14,7 @@ from menta.blocks import ROOT
 from menta.measure import MeasureError
 from menta.reading import ModelError
 
-LSB_K    = 1 / 64           # temperature and trim
-TRIM_MIN = -512
-TRIM_MAX = 511
+LSB_K = temperature_bench.LSB_K
 
 
 def model_counts(out, chop, mode):
@@ -55,8 +53,9 @@ def rtl_temperatures(counts, osr, chop, trim, folder):
 
 
 def check_trim(trim):
-    if isinstance(trim, bool) or not isinstance(trim, int) or not TRIM_MIN <= trim <= TRIM_MAX:
-        raise ModelError(f"TRIM must be an integer from {TRIM_MIN} to {TRIM_MAX} (1/64 K), not {trim!r}")
+    if isinstance(trim, bool) or not isinstance(trim, int) or not law.TRIM_LOW <= trim <= law.TRIM_HIGH:
+        raise ModelError(f"TRIM must be an integer from {law.TRIM_LOW} to {law.TRIM_HIGH} (1/64 K), "
+                         f"not {trim!r}")
 
 
 def conv(mode, celsius, chop=0, trim=0):
