@@ -113,7 +113,7 @@ phases in degrees of the drive period.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the heater through the package |
 | en | input | enables bias and heater driver, active high |
-| rst | input | ties the integrator to vcmo, released at the second strobe |
+| rst | input | ties the integrator plates to vcmo and precharges the CMFB, active high, held high while en is low and released at the second strobe after en rises, at power-up and after every power-down |
 | chop | input | input chop, high inverts the heater drive and the decision together, changed only at the falling edge of strobe |
 | drive | input | 85 kHz heater clock, high from 0 to 180 degrees |
 | ref_lo, ref_hi | input | 45 and 112.5 degree references, high from 135 and from 202.5 degrees for half a period |
@@ -135,6 +135,9 @@ The decimator's ports are listed below.
 | count | output | 25 | count c, phi = 45 + 67.5 c / F with F = N^2, or N (N - 4) with chop_en high |
 | valid, ready | output | 1 | count valid, and a pulse after every output |
 | chop | output | 1 | input chop for the readout, toggled every N/2 periods while chop_en is high |
+
+A count whose window includes en low or rst high is not valid, so rst_n is
+held low while rst is high.
 
 The logic that the flow builds is menta_logic (rtl/menta_logic.sv). It holds
 the decimator, with the ports above, and menta_temperature

@@ -76,7 +76,7 @@ with phases in degrees of the drive period (drive rising at 0).
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V, shared with the heater through the package |
 | en | input | enables bias and heater driver, active high |
-| rst | input | ties the integrator plates to vcmo and precharges the CMFB, active high, released at the second strobe |
+| rst | input | ties the integrator plates to vcmo and precharges the CMFB, active high, held high while en is low and released at the second strobe after en rises, at power-up and after every power-down |
 | chop | input | input chop, high inverts the heater drive and the decision together, changed only at the falling edge of strobe |
 | drive | input | 85 kHz heater clock, high from 0 to 180 degrees |
 | ref_lo | input | 45 degree reference, high from 135 to 315 degrees |
@@ -100,6 +100,9 @@ The decimator menta_decimator (rtl/menta_decimator.sv) has the ports below.
 | valid | output | 1 | high from the second output after reset or a change of osr_sel or chop_en |
 | ready | output | 1 | high for one strobe period after every output, the first included |
 | chop | output | 1 | input chop state for the readout, set at the falling edge of strobe, low while chop_en is low |
+
+A count whose window includes en low or rst high is not valid, so rst_n is
+held low while rst is high.
 
 The full scale F is N^2 with chop_en low. With chop_en high, chop toggles at
 the falling edges of strobe that open the first and the second half of each
