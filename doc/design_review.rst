@@ -368,12 +368,11 @@ from their layouts with the other blocks as schematics.
        figure that the specification limits.
      - Bench loop, power_mw at every corner.
    * - D10
-     - en low for 50 us, raised without rst: bit stuck at 1 for 18 periods
-       at tt.
+     - Scratch transient, tt, extracted: en low 50 us, raised without rst:
+       bit stuck at 1 for 18 periods.
      - moderate
-     - rst high while en is low, released at the second strobe after en
-       rises.
-     - Pin tables of datasheet and README; no bench powers down.
+     - rst high from en falling to the second strobe after en rises.
+     - README and datasheet pin tables; no bench powers down.
 
 5 Review of the Plan for Chopping, the Temperature Output and the Drawn Readout
 ================================================================================
